@@ -1,0 +1,53 @@
+Design failures
+===============
+
+Each failure met while the circuit was designed, with its cause and fix. All
+runs were on the schematics.
+
+Pushing at the fast corner
+--------------------------
+
+With a cross-coupled pair of 260 um (104 fingers) the pushing bench gave
+7.0 MHz at the fast corner against the 6 MHz limit, while tt gave 0.3 MHz and
+slow 3.3 MHz. The frequency fell as the tail current rose. The swing at the
+fast corner reaches 0.66 V peak, so each device's drain falls well below its
+gate at the peaks and the device enters triode, where its gate capacitance
+grows. The varactors alone move the frequency the other way (about +3 MHz by
+the center-tap code). The pair was cut to 180 um (72 fingers). In the same
+bench this gave 1.9 MHz at fast and 3.2 MHz at slow, with a loop gain of at
+least 2.76. The fixed capacitor of the bank grew from 0.79 to 0.88 pF to
+restore the frequency plan.
+
+Pair capacitance in the C-V bench
+---------------------------------
+
+The first cv bench powered the gate divider from the node that carries the AC
+drive of p, so the tap capacitors (tens of pF) added their current to the
+pair's and the 2.4 GHz pair capacitance read 0.41 pF instead of 0.23 pF. The
+center-tap code then found no Cct within the settling limit. The divider now
+has a supply source of its own.
+
+Non-monotonic varactor C-V
+--------------------------
+
+At l = 0.5 um the sg13_lv_pmos C-V with source, drain and well tied has its
+minimum at -0.03 to -0.24 V of gate over ct, so with every gate at or above
+vss all four pairs sat on the falling side at low tune, and the combined
+tuning curve fell by 2 to 5 fF between tune 0.1 and 0.25 V. The varactor is
+now 0.16 um long, which moves the minimum to +0.10 to +0.31 V and flattens the
+side beyond it, and the gate taps were lowered. See ``doc/center_tap.rst``.
+
+Tap capacitor leakage
+---------------------
+
+Thin-oxide MOS capacitors large enough to hold the divider taps during
+start-up leak 55 to 270 pA/um2 at fast, 85 C, about 0.7 uA in all, against a
+0.2 uA budget, and on megohm taps every nA is about 2 mV. The tap capacitors
+are sg13_hv_pmos instead.
+
+Admittance sign in the AC benches
+---------------------------------
+
+The first startup bench drove its AC probe into ln, so v(lp, ln) was minus the
+tank impedance and the tank resistance came out negative. The probe now drives
+lp.

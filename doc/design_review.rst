@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading it against the
+specification, working concrete cases by hand. A second reading of the plan
+added three cases (S1 to S3). Each case below gives the failure that was
+shown, its severity, the fix that the design carries and the row or run that
+covers it. Rows are those of ``signoff/theta_tank.toml`` and run in every CI
+sign-off unless the table says otherwise.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One antiseries pair biased at vdd minus tune sits 0.12 to 0.18 V off the
+       center of its C-V at the slow and fast corners, so the 60% to 100%
+       tail step moves the frequency by 10 to 24 MHz.
+     - serious
+     - Four pairs with staggered gate biases, AC-coupled through cap_cmim, so
+       the combined C-V is spread over the tune window at every corner.
+     - Rows pushing and pushing_mismatch (now), the ctap bench at three
+       corners (now), the crossing runs at slow and 85 C and fast and -20 C
+       (pending).
+   * - R2
+     - A bias ladder that starts at enable must move the gates by up to
+       0.45 V through resistors that also load the tank, and cannot settle to
+       1 mV in 100 ns. A ladder around tune has no headroom at 1.08 V.
+     - serious
+     - Always-on rhigh gate_divider with a capacitor on each tap. The tune pin
+       feeds only the center taps.
+     - settle_frequency at tune 0.1, 0.6 and 1.1 V at every corner, and
+       idle_current, which counts the divider (now).
+   * - R3
+     - The drawn core would never be checked for DRC or LVS, so every
+       extracted row could simulate an unchecked netlist.
+     - serious
+     - The core gets signoff/core.toml of kind analog with a locked row, and
+       its layout key in the models configuration.
+     - Waits for the layout (pending rows core and core_layout).
+   * - R4
+     - A least-squares charge polynomial ripples, so the model's tuning curve
+       reverses where the transistors' does not.
+     - serious
+     - The charge fit is held monotonic wherever the C-V data is, and prints
+       its residual.
+     - pytest of the fit on a C-V with a known answer (now). The monotonic
+       row waits for the model (pending).
+   * - R5
+     - A single pair gives 470 to 510 MHz/V at mid tune, so center-tap noise
+       and supply pushing are three times the plan's figures.
+     - minor
+     - Staggered pairs. The noise bench adds the center-tap and gate-node
+       noise through the measured tuning gain.
+     - phase_noise stretch row (now, missed, see Results). kvco_ratio waits
+       for the model.
+   * - R6
+     - The frequency plan did not close in MHz, because the fine range and
+       the code step differ from code to code.
+     - minor
+     - The plan is kept in capacitance.
+     - coverage at every corner at -20 and 85 C (now).
+   * - R7
+     - The settling budget gave 1 MHz at 60 ns while the center tap settled
+       at 75 ns, and left out the tune source and the wcs passives.
+     - minor
+     - Center taps at most 6 ns and gate nodes at most 15 ns at the slow
+       corner, with the 1 kohm source counted once for each pair.
+     - settle_frequency and settle_amplitude (now).
+   * - R8
+     - The CI time left out the planted faults.
+     - minor
+     - Faults sit on the short idle bench.
+     - The CI time recorded in the README (now).
+   * - R9
+     - The plan claimed that an exponential C-V with a floor cancels at a
+       high second-harmonic impedance. It needs H above 1.
+     - minor
+     - A pure exponential cancels at H = 1; a MOS C-V cannot be cancelled by
+       one pair over the window.
+     - pytest of the center-tap derivation on both C-V shapes (now).
+   * - S1
+     - The monotonic row reads a fit that is forced monotonic, so it cannot
+       fail. The sg13_lv_pmos C-V with D = S = B falls from flat band to a
+       minimum near the onset of inversion, and at tune 0.1 V every pair sat
+       on that falling side, so raising tune first raised the frequency.
+     - serious
+     - Varactor length 0.16 um, which moves the C-V minimum to positive
+       gate-to-ct voltage and flattens the side beyond it, and gate taps at 0,
+       0.04, 0.16 and 0.24 of vdd. The fit is constrained only where the data
+       is monotonic.
+     - Row tuning_monotonic of the project: reversals of the large-signal
+       tuning curve from the transistor C-V of varactor_pair at every corner
+       at -20 and 85 C (now). The model's reversals wait for the model.
+   * - S2
+     - No bench fixed the coarse code, so pushing and settling could pass in a
+       code that the band does not use, with every switch on.
+     - serious
+     - Every enabled bench picks its code as a coarse calibration does: the
+       code whose small-signal resonance at mid tune lies nearest the band
+       center. The code is printed with each run.
+     - Each enabled bench prints its code. The codes picked are 1 at tt, 1 at
+       slow (0 at slow and 85 C) and 2 at fast, and the coverage bench finds
+       each of them covering the band at that corner. Where two codes cover,
+       the pick is the lower one at tt and fast; at slow it is code 1, because
+       code 0 covers there by only 0.2 to 7 MHz.
+   * - S3
+     - At 0.2 uA the divider taps are megohm nodes. The start-up charge of the
+       varactors moved a 2 pF tap by 11 mV, which recovers over microseconds,
+       after the 180 to 200 ns window that defines final frequency.
+     - serious
+     - Tap capacitors of 16 to 21 pF (sg13_hv_pmos, whose thick oxide leaks
+       far less than the 0.2 uA budget allows), so a tap moves by under 1 mV.
+     - Rows tap_drift and pushing_taps_settled of the project: the drift
+       bench repeats the pushing run with every tap held at its DC value by
+       0.4 nF added, and compares the settled frequency and the step (now).
+
+Changes after review
+--------------------
+
+The design departs from the plan in a few places, each for a reason shown by
+simulation of the schematics.
+
+- The gate taps are 0, 0.04, 0.16 and 0.24 of vdd, not 0, 0.15, 0.30 and
+  0.45 V (S1).
+- The tap capacitors are thick-oxide sg13_hv_pmos. A thin-oxide capacitor of
+  the size S3 needs leaks about 0.7 uA at fast, 85 C, and every nA moves a tap
+  by about 2 mV.
+- R_g is 4.7 kohm and R_ct 0.8 kohm, the largest values that meet the 15 ns
+  and 6 ns settling limits. The gate resistors cost 7 to 8% of tank Q, not 5%.
+- The cross-coupled pair is 180 um wide. At 260 um its capacitance grew with
+  the swing (the devices enter triode at the peaks) and the tail step moved
+  the frequency by 7.0 MHz at the fast corner.

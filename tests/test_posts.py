@@ -1,0 +1,155 @@
+
+import numpy as np
+import pytest
+
+from theta_tank.coverage import band_margin, best_code
+from theta_tank.waveform import MeasurementError, signoff_dir
+from signals import figures, jittered_time, ramp, run_post, tone, write_table
+
+F0 = 2.4e9
+T_ENABLE = 7.3e-9
+
+
+def assert_fails(result, message):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+# enable
+
+def write_enable(folder, stop=T_ENABLE + 201e-9, supply_sign=1.0):
+    time = jittered_time(stop)
+    tank = tone(time, [(0.0, F0 + 2e6, 0.36), (T_ENABLE + 110e-9, F0, 0.43),
+                       (T_ENABLE + 130e-9, F0 - 0.5e6, 0.43), (T_ENABLE + 150e-9, F0, 0.45)])
+    write_table(folder / "enable.dat", {
+        "time": time,
+        "tank": tank,
+        "output": -0.25 * np.sin(2 * np.pi * F0 * time),
+        "en": ramp(time, T_ENABLE, 0.0, 1.2),
+        "supply": supply_sign * (4e-3 + 1e-3 * np.sin(2 * np.pi * 2 * F0 * time)),
+        "vddpin": np.full_like(time, 1.2),
+    })
+
+
+def test_enable(tmp_path):
+    write_enable(tmp_path)
+    result = figures(run_post("enable", tmp_path))
+    assert list(result) == ["df_100ns_mhz", "amp_100ns_pct", "swing_mv", "power_mw",
+                            "f_final_ghz", "amp_final_mv", "t_enable_ns"]
+    assert result["df_100ns_mhz"] == pytest.approx(2.0, abs=0.05)
+    assert result["amp_100ns_pct"] == pytest.approx(80.0, abs=0.1)
+    assert result["swing_mv"] == pytest.approx(250.0, abs=0.5)
+    assert result["power_mw"] == pytest.approx(4.8, abs=0.01)
+    assert result["f_final_ghz"] == pytest.approx(2.4, abs=1e-5)
+    assert result["amp_final_mv"] == pytest.approx(450.0, abs=0.5)
+    assert result["t_enable_ns"] == pytest.approx(7.3, abs=1e-3)
+
+
+def test_enable_run_too_short(tmp_path):
+    write_enable(tmp_path, stop=T_ENABLE + 190e-9)
+    assert_fails(run_post("enable", tmp_path), "outside the run")
+
+
+def test_enable_supply_current_of_the_wrong_sign(tmp_path):
+    write_enable(tmp_path, supply_sign=-1.0)
+    assert_fails(run_post("enable", tmp_path), "expected positive")
+
+
+def test_enable_missing_file_and_folder(tmp_path):
+    assert_fails(run_post("enable", tmp_path), "enable.dat: no such file")
+    assert_fails(run_post("enable", tmp_path / "absent"), "is not a folder")
+    assert_fails(run_post("enable", None), "SIGNOFF_DIR is not set")
+
+
+def test_signoff_dir_unset(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasurementError, match="not set"):
+        signoff_dir()
+
+
+# pushing
+
+def write_pushing(folder, step, stop):
+    time = jittered_time(stop)
+    write_table(folder / "pushing.dat", {
+        "time": time,
+        "tank": tone(time, [(0.0, 2.41e9, 0.28), (step, 2.406e9, 0.40), (step + 50e-9, 2.403e9, 0.46)]),
+        "en": ramp(time, T_ENABLE, 0.0, 1.2),
+        "iref": ramp(time, step, 30e-6, 50e-6),
+    })
+
+
+def test_pushing(tmp_path):
+    write_pushing(tmp_path, step=140e-9, stop=250e-9)
+    result = figures(run_post("pushing", tmp_path))
+    assert list(result) == ["f_low_ghz", "f_high_ghz", "df_mhz", "t_step_ns"]
+    assert result["f_low_ghz"] == pytest.approx(2.410, abs=1e-5)
+    assert result["f_high_ghz"] == pytest.approx(2.403, abs=1e-5)
+    assert result["df_mhz"] == pytest.approx(7.0, abs=0.05)
+    assert result["t_step_ns"] == pytest.approx(140.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("step, stop, message", [
+    (120e-9, 250e-9, "less than 20 ns after"),
+    (140e-9, 230e-9, "at least 100 ns needed"),
+])
+def test_pushing_step_out_of_place(tmp_path, step, stop, message):
+    write_pushing(tmp_path, step, stop)
+    assert_fails(run_post("pushing", tmp_path), message)
+
+
+# coverage
+
+# (f_high, f_low) of codes 0 to 3: margins -50, 10, 16.5 and -53.5 MHz
+CODES = [(2.60e9, 2.45e9), (2.55e9, 2.39e9), (2.50e9, 2.33e9), (2.43e9, 2.27e9)]
+
+
+def write_coverage(folder, codes, tune=(0.1, 1.1)):
+    time = jittered_time(60e-9)
+    for code, (f_high, f_low) in enumerate(codes):
+        write_table(folder / f"coverage_code{code}.dat", {
+            "time": time,
+            "tank": tone(time, [(0.0, f_high + 20e6, 0.4), (5e-9, f_high, 0.4),
+                                (30e-9, (f_high + f_low) / 2, 0.4), (38e-9, f_low, 0.4)]),
+            "tune": ramp(time, 30e-9, *tune),
+        })
+
+
+@pytest.mark.parametrize("codes, best", [(CODES, 2), (CODES[::-1], 1)])
+def test_coverage(tmp_path, codes, best):
+    write_coverage(tmp_path, codes)
+    result = figures(run_post("coverage", tmp_path))
+    for code, (f_high, f_low) in enumerate(codes):
+        assert result[f"f_high_code{code}_ghz"] == pytest.approx(f_high / 1e9, abs=1e-5)
+        assert result[f"f_low_code{code}_ghz"] == pytest.approx(f_low / 1e9, abs=1e-5)
+    assert result["margin_mhz"] == pytest.approx(16.5, abs=0.05)
+    assert result["code"] == best
+    assert list(result)[-2:] == ["margin_mhz", "code"]
+
+
+def test_band_margin_takes_the_tighter_edge():
+    assert band_margin(2.50e9, 2.39e9) == pytest.approx(10e6)
+    assert band_margin(2.49e9, 2.38e9) == pytest.approx(6.5e6)
+    assert band_margin(2.47e9, 2.41e9) == pytest.approx(-13.5e6)
+
+
+@pytest.mark.parametrize("margins, code", [
+    ([5.0, -3.0, 12.0, 7.0], 2),
+    ([7.0, 12.0, -3.0, 5.0], 1),
+    ([-1.0, -4.0, -2.0, -9.0], 0),
+    ([4.0, 9.0, 9.0, 1.0], 1),
+])
+def test_best_code(margins, code):
+    assert best_code(margins) == code
+
+
+def test_coverage_missing_code(tmp_path):
+    write_coverage(tmp_path, CODES)
+    (tmp_path / "coverage_code3.dat").unlink()
+    assert_fails(run_post("coverage", tmp_path), "missing coverage_code3.dat")
+
+
+def test_coverage_without_tune_step(tmp_path):
+    write_coverage(tmp_path, CODES, tune=(0.1, 0.1))
+    assert_fails(run_post("coverage", tmp_path), "coverage_code0.dat: no step")
