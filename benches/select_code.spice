@@ -3,6 +3,7 @@
 let fbest = 0
 let k = 0
 set code_chosen = 0
+set frequency_chosen = 0
 while k < 4
   alterparam code = $&k
   reset
@@ -15,6 +16,7 @@ while k < 4
   if abs(fres - 2.44175e9) < abs(fbest - 2.44175e9)
     let fbest = fres
     set code_chosen = $&k
+    set frequency_chosen = $&fres
   end
   let k = k + 1
 end

@@ -105,9 +105,9 @@ def test_pushing_step_out_of_place(tmp_path, step, stop, message):
 CODES = [(2.60e9, 2.45e9), (2.55e9, 2.39e9), (2.50e9, 2.33e9), (2.43e9, 2.27e9)]
 
 
-def write_coverage(folder, codes, tune=(0.1, 1.1)):
+def write_coverage(folder, codes, tune=(0.1, 1.1), numbers=range(4)):
     time = jittered_time(60e-9)
-    for code, (f_high, f_low) in enumerate(codes):
+    for code, (f_high, f_low) in zip(numbers, codes):
         write_table(folder / f"coverage_code{code}.dat", {
             "time": time,
             "tank": tone(time, [(0.0, f_high + 20e6, 0.4), (5e-9, f_high, 0.4),
@@ -144,10 +144,22 @@ def test_best_code(margins, code):
     assert best_code(margins) == code
 
 
-def test_coverage_missing_code(tmp_path):
+@pytest.mark.parametrize("numbers, best", [((1, 2), 2), ((2, 3), 2), ((0, 1), 1)])
+def test_coverage_of_two_codes(tmp_path, numbers, best):
+    write_coverage(tmp_path, [CODES[code] for code in numbers], numbers=numbers)
+    result = figures(run_post("coverage", tmp_path))
+    assert sorted(name for name in result if name.startswith("f_high")) == \
+        [f"f_high_code{code}_ghz" for code in numbers]
+    assert result["code"] == best
+    margins = {0: -50.0, 1: 10.0, 2: 16.5, 3: -53.5}
+    assert result["margin_mhz"] == pytest.approx(margins[best], abs=0.05)
+
+
+def test_coverage_of_one_code_fails(tmp_path):
     write_coverage(tmp_path, CODES)
-    (tmp_path / "coverage_code3.dat").unlink()
-    assert_fails(run_post("coverage", tmp_path), "missing coverage_code3.dat")
+    for code in (0, 1, 3):
+        (tmp_path / f"coverage_code{code}.dat").unlink()
+    assert_fails(run_post("coverage", tmp_path), "1 of the files coverage_code0.dat to coverage_code3.dat")
 
 
 def test_coverage_without_tune_step(tmp_path):

@@ -4,6 +4,8 @@ from theta_tank.waveform import MeasurementError, read_waveform, run_post, signo
 BAND_LOW = 2.400e9
 BAND_HIGH = 2.4835e9
 CODES = range(4)
+# The bench simulates the two codes nearest the band, so the margin is a lower bound.
+LEAST_CODES = 2
 WINDOW = 20e-9
 
 
@@ -33,22 +35,23 @@ def best_code(margins):
 
 
 def figures(directory):
-    paths = [directory / f"coverage_code{code}.dat" for code in CODES]
-    missing = [path.name for path in paths if not path.is_file()]
-    if missing:
-        raise MeasurementError(f"{directory}: missing {', '.join(missing)}")
+    """Band margin of the best simulated code, from the coverage_codeN.dat files in directory."""
+    present = [code for code in CODES if (directory / f"coverage_code{code}.dat").is_file()]
+    if len(present) < LEAST_CODES:
+        raise MeasurementError(f"{directory}: {len(present)} of the files coverage_code0.dat to "
+                               f"coverage_code3.dat, at least {LEAST_CODES} needed")
 
     result = {}
     margins = []
-    for code, path in zip(CODES, paths):
-        f_high, f_low = code_frequencies(path)
+    for code in present:
+        f_high, f_low = code_frequencies(directory / f"coverage_code{code}.dat")
         result[f"f_high_code{code}_ghz"] = f_high / 1e9
         result[f"f_low_code{code}_ghz"] = f_low / 1e9
         margins.append(band_margin(f_high, f_low))
 
-    code = best_code(margins)
-    result["margin_mhz"] = margins[code] / 1e6
-    result["code"] = code
+    best = best_code(margins)
+    result["margin_mhz"] = margins[best] / 1e6
+    result["code"] = present[best]
     return result
 
 

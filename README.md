@@ -59,7 +59,7 @@ Each bench is a plain ngspice deck in `benches/` on the whole circuit (`spice/th
 |---|---|
 | enable | frequency error and amplitude share from 100 ns after enable, output swing, power, final frequency |
 | pushing | frequency step for a tail step from 60% to 100% |
-| coverage | band margin of the best of the four codes at tune 0.1 and 1.1 V |
+| coverage | band margin at tune 0.1 and 1.1 V of the two codes nearest the band (a lower bound of the best of four) |
 | idle | disabled supply current and output swing |
 | startup | small-signal loop gain of the pair against the loaded tank |
 | noise | Leeson estimate of phase noise at 1 MHz, with the FM noise of the varactor bias nodes |
