@@ -38,7 +38,38 @@ The design and its derivations are in `doc/`: `center_tap.rst` (varactors, divid
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics (xschem netlists with estimated wire loads, no layout yet), in the CI run of `make check` on this revision (`signoff run signoff/theta_tank.toml`, 134 pytest tests passed, verdict SIGNOFF OPEN). Each is the worst value over the row's corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with -20 and 85 C where the row names them.
+
+| Row | Limit | Worst value | Where |
+|---|---|---|---|
+| function_typ, frequency error 100 ns after enable | at most 1 MHz | 0.026 MHz | tt, tune 0.6 V |
+| settle_frequency | at most 1 MHz | 0.032 MHz | slow, tune 0.6 V (9 runs) |
+| settle_amplitude, share of final amplitude | at least 90% | 99.99% | slow, tune 0.6 V (9 runs) |
+| coverage, band margin within one code | at least 0 MHz | 14.4 MHz | fast, 85 C |
+| pushing, 60% to 100% tail | at most 6 MHz | 3.07 MHz | slow |
+| pushing_mismatch, 10 samples | at most 6 MHz | 2.89 MHz | tt |
+| swing, differential output peak | at least 400 mV | 542 mV | slow, -20 C |
+| power | at most 5.8 mW | 5.22 mW | tt |
+| idle_current, reference off | at most 2 uA | 0.50 uA | fast |
+| quiet, output swing when disabled | at most 4 mV | 0.021 mV | fast |
+| startup, small-signal loop gain | at least 2 | 2.67 | fast |
+| monotonic (model) | no reversal | not built | pending |
+| model_agreement | at most 1% | not built | pending |
+| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -110.1 dBc/Hz, missed | tt |
+| kvco_ratio (stretch, model) | at most 2 | not built | pending |
+
+The project adds rows of its own:
+
+| Row | Limit | Worst value | Where |
+|---|---|---|---|
+| tuning_monotonic, reversals of the large-signal tuning curve from the transistor C-V | 0 | 0 | every corner at -20 and 85 C |
+| tap_drift, settled against held divider taps | at most 1 MHz | 0.37 MHz | tt |
+| pushing_taps_settled | at most 6 MHz | 3.12 MHz | slow |
+| ctap_reduction (stretch) | at least 2 | 0.049, missed | tt |
+
+The phase noise is an estimate: ngspice has no periodic noise analysis, so the noise bench takes the loaded tank's noise and Q from .noise and AC, assumes that the pair adds three times the tank's own noise, and adds the FM noise of the varactor bias nodes through the small-signal tuning gain, bounded by taking the four pairs as fully correlated. The ctap_reduction row compares the chosen 75 fF center-tap capacitor with 15 pF added; `doc/center_tap.rst` explains why the lower impedance does better in the whole circuit at tt and slow.
+
+`doc/enable_tt.png` is the plot that `make enable` writes (`theta_tank/plot.py`, from the enable run at tt and tune 0.6 V, schematic): the tank voltage and the frequency error of each 10 ns window from 100 ns after enable.
 
 ## Use
 
@@ -67,4 +98,12 @@ Each bench is a plain ngspice deck in `benches/` on the whole circuit (`spice/th
 | drift | final frequency and pushing with the divider taps as drawn and held at their DC value |
 | cv | C-V of varactor_pair, and the large-signal tuning curve of the four pairs |
 
-CI_TIME
+## CI time
+
+The CI run of this revision took 14.3 minutes on 8 cores (98 CPU minutes), including pytest, 52 bench runs (coverage, ctap and drift each run two transients) and the planted fault. The longest single run was the ctap bench at tt, 4.7 minutes.
+
+## Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Supply switch of the buffer bias driven by en in place of enb | `tests/faults/supply_switch_polarity.patch` | idle_current |
