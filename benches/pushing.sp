@@ -4,7 +4,7 @@ Theta-Tank frequency pushing for a 60 to 100 percent tail step
 .include ../spice/coil.spice
 .include fixture.spice
 .include step_sources.spice
-.param vdd=1.2 vtune=0.6 iref=50u code=0 noise_sigma=3.5u
+.param vdd=1.2 vtune=0.6 iref=50u code=0 noise_sigma=3.5u step_at=135n
 
 .include select_code.spice
 .control

@@ -4,7 +4,7 @@ save v(lp) v(ln) v(en) i(vrefmeter)
 set wr_singlescale
 set wr_vecnames
 
-tran 2p 240n 0 2p
+tran 2p 195n 0 2p
 let tank = v(lp) - v(ln)
 let en = v(en)
 let iref = i(vrefmeter)
@@ -12,7 +12,7 @@ wrdata step_small.dat tank en iref
 
 alterparam extra_on = 1
 reset
-tran 2p 240n 0 2p
+tran 2p 195n 0 2p
 let tank = v(lp) - v(ln)
 let en = v(en)
 let iref = i(vrefmeter)

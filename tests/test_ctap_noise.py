@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from theta_tank import ctap, drift, noise
+from theta_tank import ctap, drift, noise, pushing
 from theta_tank.waveform import MeasurementError
 from signals import figures, jittered_time, ramp, run_post, tone, write_table
 
@@ -13,14 +13,14 @@ STEP = 140e-9
 
 # ctap
 
-def write_pushing(path, f_low, f_high):
-    time = jittered_time(250e-9)
+def write_pushing(path, f_low, f_high, step=STEP):
+    time = jittered_time(step + 110e-9)
     write_table(path, {
         "time": time,
-        "tank": tone(time, [(0.0, f_low, 0.28), (STEP, 0.5 * (f_low + f_high), 0.40),
-                            (STEP + 50e-9, f_high, 0.46)]),
+        "tank": tone(time, [(0.0, f_low, 0.28), (step, 0.5 * (f_low + f_high), 0.40),
+                            (step + 50e-9, f_high, 0.46)]),
         "en": ramp(time, T_ENABLE, 0.0, 1.2),
-        "iref": ramp(time, STEP, 30e-6, 50e-6),
+        "iref": ramp(time, step, 30e-6, 50e-6),
     })
 
 
@@ -39,6 +39,15 @@ def test_ctap(ctap_folder):
     assert result["df_chosen_mhz"] == pytest.approx(2.0, abs=0.05)
     assert result["df_low_mhz"] == pytest.approx(7.0, abs=0.05)
     assert result["reduction"] == pytest.approx(3.5, abs=0.1)
+
+
+def test_ctap_early_step(tmp_path):
+    """The ctap bench steps 83 ns after enable, which the pushing bench's own check refuses."""
+    write_pushing(tmp_path / "step_small.dat", 2.410e9, 2.408e9, step=90e-9)
+    write_pushing(tmp_path / "step_large.dat", 2.409e9, 2.402e9, step=90e-9)
+    assert ctap.figures(tmp_path)["reduction"] == pytest.approx(3.5, abs=0.1)
+    with pytest.raises(MeasurementError, match="less than 20 ns after"):
+        pushing.figures(tmp_path, "step_small.dat")
 
 
 @pytest.mark.parametrize("missing, present", [("step_small.dat", "step_large.dat"),

@@ -6,19 +6,22 @@ WINDOW = 20e-9
 AFTER_STEP = 100e-9
 
 
-def figures(directory, name="pushing.dat"):
-    """Frequency before and after the reference step, from the file name in directory."""
+def figures(directory, name="pushing.dat", settled=SETTLE_START):
+    """Frequency before and after the reference step, from the file name in directory.
+
+    The window before the step must start at least settled after enable.
+    """
     wave = read_waveform(directory / name, COLUMNS)
     time, tank = wave["time"], wave["tank"]
     t_enable = enable_time(time, wave["en"])
     t_step = step_time(time, wave["iref"], start=t_enable)
 
     # the low window must start after settling, the high one well after the step
-    settled = t_enable + SETTLE_START
-    if t_step - settled < WINDOW:
+    start = t_enable + settled
+    if t_step - start < WINDOW:
         raise MeasurementError(
             f"iref steps at {t_step * 1e9:.3f} ns, less than {WINDOW * 1e9:.0f} ns after "
-            f"{settled * 1e9:.3f} ns (enable + {SETTLE_START * 1e9:.0f} ns)")
+            f"{start * 1e9:.3f} ns (enable + {settled * 1e9:.0f} ns)")
     if time[-1] - t_step < AFTER_STEP:
         raise MeasurementError(
             f"run ends {(time[-1] - t_step) * 1e9:.3f} ns after the iref step, "
