@@ -38,7 +38,7 @@ The design and its derivations are in `doc/`: `center_tap.rst` (varactors, divid
 
 ## Results
 
-Every figure below comes from the schematics (xschem netlists with estimated wire loads, no layout yet), in the CI run of `make check` on this revision (`signoff run signoff/theta_tank.toml`, 134 pytest tests passed, verdict SIGNOFF OPEN). Each is the worst value over the row's corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with -20 and 85 C where the row names them.
+Every figure below comes from the schematics (xschem netlists with estimated wire loads, no layout yet), in the CI run of `make check` on this revision (`signoff run signoff/theta_tank.toml`, 135 pytest tests passed, verdict SIGNOFF OPEN). Each is the worst value over the row's corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with -20 and 85 C where the row names them.
 
 | Row | Limit | Worst value | Where |
 |---|---|---|---|
@@ -63,9 +63,9 @@ The project adds rows of its own:
 | Row | Limit | Worst value | Where |
 |---|---|---|---|
 | tuning_monotonic, reversals of the large-signal tuning curve from the transistor C-V | 0 | 0 | every corner at -20 and 85 C |
-| tap_drift, settled against held divider taps | at most 1 MHz | 0.37 MHz | tt |
+| tap_drift, settled against held divider taps | at most 1 MHz | 0.38 MHz | tt |
 | pushing_taps_settled | at most 6 MHz | 3.12 MHz | slow |
-| ctap_reduction (stretch) | at least 2 | 0.049, missed | tt |
+| ctap_reduction (stretch) | at least 2 | 0.047, missed | tt |
 
 The phase noise is an estimate: ngspice has no periodic noise analysis, so the noise bench takes the loaded tank's noise and Q from .noise and AC, assumes that the pair adds three times the tank's own noise, and adds the FM noise of the varactor bias nodes through the small-signal tuning gain, bounded by taking the four pairs as fully correlated. The ctap_reduction row compares the chosen 75 fF center-tap capacitor with 15 pF added; `doc/center_tap.rst` explains why the lower impedance does better in the whole circuit at tt and slow.
 
@@ -100,7 +100,7 @@ Each bench is a plain ngspice deck in `benches/` on the whole circuit (`spice/th
 
 ## CI time
 
-The CI run of this revision took 14.3 minutes on 8 cores (98 CPU minutes), including pytest, 52 bench runs (coverage, ctap and drift each run two transients) and the planted fault. The longest single run was the ctap bench at tt, 4.7 minutes.
+The CI run of this revision took 14.0 minutes on 8 cores (96 CPU minutes), including pytest, 52 bench runs (coverage, ctap and drift each run two transients) and the planted fault. The longest single run was the ctap bench at the slow corner, 4.0 minutes.
 
 ## Planted faults
 
