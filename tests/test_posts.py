@@ -124,8 +124,8 @@ def test_coverage(tmp_path, codes, best):
         assert result[f"f_high_code{code}_ghz"] == pytest.approx(f_high / 1e9, abs=1e-5)
         assert result[f"f_low_code{code}_ghz"] == pytest.approx(f_low / 1e9, abs=1e-5)
     assert result["margin_mhz"] == pytest.approx(16.5, abs=0.05)
-    assert result["code"] == best
-    assert list(result)[-2:] == ["margin_mhz", "code"]
+    assert result["code_best"] == best
+    assert list(result)[-2:] == ["margin_mhz", "code_best"]
 
 
 def test_band_margin_takes_the_tighter_edge():
@@ -150,7 +150,7 @@ def test_coverage_of_two_codes(tmp_path, numbers, best):
     result = figures(run_post("coverage", tmp_path))
     assert sorted(name for name in result if name.startswith("f_high")) == \
         [f"f_high_code{code}_ghz" for code in numbers]
-    assert result["code"] == best
+    assert result["code_best"] == best
     margins = {0: -50.0, 1: 10.0, 2: 16.5, 3: -53.5}
     assert result["margin_mhz"] == pytest.approx(margins[best], abs=0.05)
 

@@ -51,7 +51,7 @@ def figures(directory):
 
     best = best_code(margins)
     result["margin_mhz"] = margins[best] / 1e6
-    result["code"] = present[best]
+    result["code_best"] = present[best]
     return result
 
 

@@ -1,15 +1,11 @@
 from theta_tank import pushing
 from theta_tank.waveform import MeasurementError, run_post, signoff_dir
 
-# The frequency is within 0.05 MHz of final 50 ns after enable at every corner (enable bench),
-# and both runs of a pair are measured alike, so the step comes earlier than in the pushing bench.
-SETTLED = 60e-9
-
 
 def figures(directory):
     """Pushing with the chosen and with a low second-harmonic center-tap termination."""
-    chosen = pushing.figures(directory, "step_small.dat", SETTLED)["df_mhz"]
-    low = pushing.figures(directory, "step_large.dat", SETTLED)["df_mhz"]
+    chosen = pushing.figures(directory, "step_small.dat", pushing.PAIRED_SETTLE)["df_mhz"]
+    low = pushing.figures(directory, "step_large.dat", pushing.PAIRED_SETTLE)["df_mhz"]
     if chosen <= 0:
         raise MeasurementError("the chosen termination gave no frequency step at all, so no ratio")
     return {"df_chosen_mhz": chosen, "df_low_mhz": low, "reduction": low / chosen}

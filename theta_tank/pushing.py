@@ -4,6 +4,9 @@ from theta_tank.waveform import MeasurementError, read_waveform, run_post, signo
 COLUMNS = ["tank", "en", "iref"]
 WINDOW = 20e-9
 AFTER_STEP = 100e-9
+# The ctap and drift benches step earlier: the frequency is within 0.05 MHz of final 50 ns after
+# enable at every corner (enable bench), and both runs of a pair are measured alike.
+PAIRED_SETTLE = 60e-9
 
 
 def figures(directory, name="pushing.dat", settled=SETTLE_START):

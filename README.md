@@ -95,7 +95,7 @@ Each bench is a plain ngspice deck in `benches/` on the whole circuit (`spice/th
 | startup | small-signal loop gain of the pair against the loaded tank |
 | noise | Leeson estimate of phase noise at 1 MHz, with the FM noise of the varactor bias nodes |
 | ctap | pushing with the chosen center-tap capacitor and with 15 pF added |
-| drift | final frequency and pushing with the divider taps as drawn and held at their DC value |
+| drift | settled frequency and pushing with the divider taps as drawn and held at their DC value |
 | cv | C-V of varactor_pair, and the large-signal tuning curve of the four pairs |
 
 ## CI time
