@@ -100,7 +100,7 @@ Each bench is a plain ngspice deck in `benches/` on the whole circuit (`spice/th
 
 ## CI time
 
-The CI run of this revision took 14.0 minutes on 8 cores (96 CPU minutes), including pytest, 52 bench runs (coverage, ctap and drift each run two transients) and the planted fault. The longest single run was the ctap bench at the slow corner, 4.0 minutes.
+The last two CI runs of this circuit took 14.0 and 14.8 minutes on 8 cores (96 and 102 CPU minutes), including pytest, 52 bench runs (coverage, ctap and drift each run two transients) and the planted fault. The longest single run took 4.0 and 4.1 minutes (ctap at the slow corner, drift at tt).
 
 ## Planted faults
 
