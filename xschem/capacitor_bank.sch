@@ -12,7 +12,6 @@ T {odd finger counts give both switch nodes the same junction area} 300 -100 0 0
 T {R0P to R1N: about 14 kohm, small loss in the tank when the bit is clear, bit 1 settles within 100 ns of enable} 300 230 0 0 0.2 0.2 {}
 T {MPE, MNE: enable inverter; NOR gates (MPA, MPB, MNA, MNB) take x0 and x1 high only for a clear bit while en is high} -250 330 0 0 0.2 0.2 {}
 T {NMOS at L = 0.13 um and PMOS at L = 0.3 um for the least leakage at fast and 85 C, PMOS wide for fast settling} -250 350 0 0 0.2 0.2 {}
-T {wire loads of the tank lines and the switch nodes} 1000 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -150 -300 0 0 {name=CF model=cap_cmim w=24.2e-6 l=24.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -150 -330 0 1 {name=l1 lab=p}
 C {lab_pin.sym} -150 -270 0 1 {name=l2 lab=n}
@@ -100,24 +99,6 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l63 lab=x1}
 C {lab_pin.sym} 980 0 0 0 {name=l64 lab=enb}
 C {lab_pin.sym} 1020 30 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 1020 0 0 1 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 -60 0 0 {name=C1 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1100 -90 0 1 {name=l67 lab=p}
-C {lab_pin.sym} 1100 -30 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 -60 0 0 {name=C2 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1200 -90 0 1 {name=l69 lab=n}
-C {lab_pin.sym} 1200 -30 0 1 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 -60 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1300 -90 0 1 {name=l71 lab=s0p}
-C {lab_pin.sym} 1300 -30 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 -60 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 -90 0 1 {name=l73 lab=s0n}
-C {lab_pin.sym} 1400 -30 0 1 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 -60 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1500 -90 0 1 {name=l75 lab=s1p}
-C {lab_pin.sym} 1500 -30 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 -60 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1600 -90 0 1 {name=l77 lab=s1n}
-C {lab_pin.sym} 1600 -30 0 1 {name=l78 lab=vss}
 C {iopin.sym} -300 -80 0 0 {name=p1 lab=p}
 C {iopin.sym} -300 -60 0 0 {name=p2 lab=n}
 C {ipin.sym} -300 -40 0 0 {name=p3 lab=b0}

@@ -10,7 +10,6 @@ T {an even finger count puts the smaller inner drain diffusion on p and n} -220 
 T {M3: 55 fingers of the mirror unit in bias (1 um at L = 0.18 um), so 50 uA in gives 2.75 mA} -220 140 0 0 0.2 0.2 {}
 T {L = 0.18 um, because a longer tail leaks more than the 0.4 uA budget at fast and 85 C} -220 160 0 0 0.2 0.2 {}
 T {low Vdsat keeps the tail saturated at slow, where the tail node is lowest} -220 180 0 0 0.2 0.2 {}
-T {wire loads: tank lines into the quad, tail strap, bias line} 420 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=180u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=p}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=n}
@@ -26,18 +25,6 @@ C {lab_pin.sym} 150 230 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 110 260 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} 150 290 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 150 260 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 460 -40 0 0 {name=C1 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 460 -70 0 1 {name=l13 lab=p}
-C {lab_pin.sym} 460 -10 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 -40 0 0 {name=C2 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 560 -70 0 1 {name=l15 lab=n}
-C {lab_pin.sym} 560 -10 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 460 60 0 0 {name=C3 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 460 30 0 1 {name=l17 lab=tail}
-C {lab_pin.sym} 460 90 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 60 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 560 30 0 1 {name=l19 lab=nbias}
-C {lab_pin.sym} 560 90 0 1 {name=l20 lab=vss}
 C {iopin.sym} -300 -80 0 0 {name=p1 lab=p}
 C {iopin.sym} -300 -60 0 0 {name=p2 lab=n}
 C {ipin.sym} -300 -40 0 0 {name=p3 lab=nbias}

@@ -5,11 +5,10 @@ V {}
 S {}
 E {}
 T {varactor: 0.16 um keeps the depletion side nearly flat so the four pairs tune monotonically at every corner, 56 um2 gives 0.33 pF of range for four pairs} -40 -340 0 0 0.2 0.2 {}
-T {Cc: 1.5 pF against up to 0.63 pF of varactor passes most of the swing and range} -40 -300 0 0 0.2 0.2 {}
+T {Cc: 1.5 pF against up to 0.63 pF of varactor passes most of the swing and range, two 22.27 um units each because the generator stops at 30 um} -40 -300 0 0 0.2 0.2 {}
 T {R_g: largest value with the gate nodes recovered in 15 ns at wcs, with the four pairs 7 to 8% of tank Q} -40 -260 0 0 0.2 0.2 {}
 T {R_ct: holds ct at tune, 800 ohm so that ct settles in 6 ns behind the shared 1 kohm tune source} -40 -220 0 0 0.2 0.2 {}
 T {Cct: largest cap_cmim within the 6 ns settling of ct, a lower second-harmonic impedance trims the amplitude shift} -40 -180 0 0 0.2 0.2 {}
-T {wire loads: p and n carry the Cc bottom plates, ct the two n-wells} -40 -140 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -100 0 0 {name=p1 lab=p}
 C {iopin.sym} -200 -80 0 0 {name=p2 lab=n}
 C {ipin.sym} -200 -60 0 0 {name=p3 lab=tune}
@@ -25,12 +24,18 @@ C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=ct}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=gn}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=ct}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=ct}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1 model=cap_cmim w=31.5e-6 l=31.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1A model=cap_cmim w=22.27e-6 l=22.27e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l9 lab=gp}
 C {lab_pin.sym} 400 30 0 1 {name=l10 lab=p}
-C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=C2 model=cap_cmim w=31.5e-6 l=31.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 460 0 0 0 {name=C1B model=cap_cmim w=22.27e-6 l=22.27e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 460 -30 0 1 {name=l31 lab=gp}
+C {lab_pin.sym} 460 30 0 1 {name=l32 lab=p}
+C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=C2A model=cap_cmim w=22.27e-6 l=22.27e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l11 lab=gn}
 C {lab_pin.sym} 520 30 0 1 {name=l12 lab=n}
+C {sg13g2_pr/cap_cmim.sym} 580 0 0 0 {name=C2B model=cap_cmim w=22.27e-6 l=22.27e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 580 -30 0 1 {name=l33 lab=gn}
+C {lab_pin.sym} 580 30 0 1 {name=l34 lab=n}
 C {sg13g2_pr/rppd.sym} 760 0 0 0 {name=R1 w=0.5e-6 l=9.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 -30 0 1 {name=l13 lab=gate}
 C {lab_pin.sym} 760 30 0 1 {name=l14 lab=gp}
@@ -43,18 +48,3 @@ C {lab_pin.sym} 1080 30 0 1 {name=l18 lab=ct}
 C {sg13g2_pr/cap_cmim.sym} 1280 0 0 0 {name=C3 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=l19 lab=ct}
 C {lab_pin.sym} 1280 30 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=C4 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 1 {name=l21 lab=p}
-C {lab_pin.sym} 1600 30 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 0 0 0 {name=C5 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 1 {name=l23 lab=n}
-C {lab_pin.sym} 1700 30 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 1 {name=l25 lab=gp}
-C {lab_pin.sym} 1800 30 0 1 {name=l26 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1900 -30 0 1 {name=l27 lab=gn}
-C {lab_pin.sym} 1900 30 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=C8 model=cparasitic C=80f spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 1 {name=l29 lab=ct}
-C {lab_pin.sym} 2000 30 0 1 {name=l30 lab=vss}
