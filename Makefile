@@ -4,11 +4,39 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists python enable test check clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_LEAVES := varactor_pair capacitor_bank cross_pair
+GENERATED := build/core/core.spice build/core/loads.spice $(CORE_LEAVES:%=build/core/%.spice)
+LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 
-all: netlists
+.PHONY: all netlists layout extract python enable termination crossings band-pushing test check clean
 
-netlists: $(NETLISTS)
+all: netlists layout extract
+
+netlists: $(NETLISTS) $(GENERATED)
+
+# the core's schematic for LVS and extraction, and leaves that benches include themselves
+build/core/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/core.spice theta_tank/netlist.py
+	@mkdir -p build/core
+	$(PYTHON) -m theta_tank.netlist $@ $(CORE_LEAVES:%=build/xschem/%.spice) -- spice/core.spice
+
+build/core/loads.spice: build/xschem/bias.spice build/xschem/buffer.spice theta_tank/netlist.py
+	@mkdir -p build/core
+	$(PYTHON) -m theta_tank.netlist $@ build/xschem/bias.spice build/xschem/buffer.spice
+
+build/core/%.spice: build/xschem/%.spice theta_tank/netlist.py
+	@mkdir -p build/core
+	$(PYTHON) -m theta_tank.netlist $@ $<
+
+# the core drawn in batch Magic, then EXTBlock added to its rppd
+layout: build/layout/core.gds
+
+build/layout/core.gds: $(LAYOUT_SCRIPTS) layout/mark_resistors.py
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl >core.log 2>&1 </dev/null
+	@test -s $@ || { echo "Magic wrote no core GDS; see build/layout/core.log" >&2; exit 1; }
+	$${PYTHON_EXE:-python3} layout/mark_resistors.py $@
 
 # xschem exits without a netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -27,10 +55,28 @@ enable: netlists python
 	signoff sim signoff/theta_tank.toml enable --corner tt --at vtune=0.6
 	$(PYTHON) -m theta_tank.plot build/signoff/theta_tank.sim.enable/spec/enable/tt_vtune_0.6/enable.dat build/enable_tt.png
 
+# Magic's extraction from signoff, then one device per group of parallel fingers, because a
+# transient of the core with every finger a device of its own takes over ten minutes
+extract: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/layout/core.gds build/core/core.spice layout/merge_fingers.py
+	signoff extract layout/extract.toml core
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $@
+	$(PYTHON) layout/wiring.py $@
+
+termination: netlists python
+	$(PYTHON) -m theta_tank.termination
+
+band-pushing: netlists layout extract python
+	$(PYTHON) -m theta_tank.band_pushing
+
+crossings: netlists layout extract python
+	$(PYTHON) -m theta_tank.crossings
+
 test: python
 	$(PYTHON) -m pytest -q
 
-check: netlists test
+check: netlists layout extract test
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending

@@ -1,4 +1,6 @@
 C-V of one varactor of varactor_pair against its gate-to-center-tap voltage
+* varactor_pair is a leaf of the drawn core, so its schematic is included here
+.include ../build/core/varactor_pair.spice
 
 .param vdd=1.2
 .param vtune=0.6

@@ -66,16 +66,16 @@ echo s_tank_v2hz = $&density
 
 * center-tap to gate noise of each pair at the 1 MHz offset, pair on
 alter ireference dc = $iref_nominal
-noise v(xdut.xcore.xpair0.ct,xdut.xcore.xpair0.gp) inoise lin 1 1e6 1e6
+noise v(xdut.xcore.xpair0_ct,xdut.xcore.xpair0_gp) inoise lin 1 1e6 1e6
 let density = onoise_spectrum^2
 echo s_pair0_v2hz = $&density
-noise v(xdut.xcore.xpair1.ct,xdut.xcore.xpair1.gp) inoise lin 1 1e6 1e6
+noise v(xdut.xcore.xpair1_ct,xdut.xcore.xpair1_gp) inoise lin 1 1e6 1e6
 let density = onoise_spectrum^2
 echo s_pair1_v2hz = $&density
-noise v(xdut.xcore.xpair2.ct,xdut.xcore.xpair2.gp) inoise lin 1 1e6 1e6
+noise v(xdut.xcore.xpair2_ct,xdut.xcore.xpair2_gp) inoise lin 1 1e6 1e6
 let density = onoise_spectrum^2
 echo s_pair2_v2hz = $&density
-noise v(xdut.xcore.xpair3.ct,xdut.xcore.xpair3.gp) inoise lin 1 1e6 1e6
+noise v(xdut.xcore.xpair3_ct,xdut.xcore.xpair3_gp) inoise lin 1 1e6 1e6
 let density = onoise_spectrum^2
 echo s_pair3_v2hz = $&density
 .endc

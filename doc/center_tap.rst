@@ -59,20 +59,20 @@ Sizes
      - sg13_lv_pmos, w = 352 um, l = 0.16 um, ng = 64
      - At 0.16 um the gate edges make the depletion side of the C-V nearly flat, so the combined tuning curve stays monotonic. The area gives at least 0.327 pF of range for four pairs.
    * - Cc (C1, C2)
-     - cap_cmim 31.5 um x 31.5 um, 1.49 pF
-     - Passes 69 to 81% of the swing to the varactor. A larger Cc gains range but lengthens the gate-node recovery.
+     - two cap_cmim of 22.27 um x 22.27 um in parallel, 1.49 pF
+     - Passes 69 to 81% of the swing to the varactor. A larger Cc gains range but lengthens the gate-node recovery. Two units, because Magic's generator stops at 30 um.
    * - R_g (R1, R2)
      - rppd 0.5 um x 9.0 um, 4.7 kohm
      - Largest value that recovers the gate nodes within 15 ns at the slow corner
    * - R_ct (R3)
-     - rppd 1 um x 2.85 um, 0.8 kohm
-     - Settles ct within 6 ns behind the 1 kohm tune source that the four pairs share
+     - rppd 1 um x 5.7 um, 1.6 kohm
+     - Chosen with Cct on the whole circuit (see Whole-circuit choice)
    * - Cct (C3)
-     - cap_cmim 7 um x 7 um, 75 fF
-     - Largest candidate within the 6 ns settling of ct (see Center tap)
+     - cap_cmim 13 um x 13 um, 0.26 pF
+     - Smallest worst pushing step and growth error of the whole-circuit sweep (see Whole-circuit choice)
    * - Wire loads
-     - 12 fF on p and n, 5 fF on gp and gn, 80 fF on ct
-     - Cc bottom plates on p and n, two n-wells on ct (estimates)
+     - none in the schematic
+     - The drawn core's extraction gives them (``doc/layout.rst``)
    * - Divider R1 to R4
      - rhigh w = 0.5 um, l = 138, 414, 276 and 2622 um
      - 11.2 Mohm in the ratio 1 : 3 : 2 : 19, so the taps sit at 0.04, 0.16 and 0.24 of vdd and the string draws 0.18 uA at fast, 1.32 V, 85 C
@@ -235,55 +235,140 @@ at tune 0.6 V is the pairs' capacitance change against the whole tank
 
 The staggered pairs make the sum of the C2 terms small, so the termination is
 a weak lever here. A lower second-harmonic impedance reduces the step a little,
-and the 6 ns settling of ct sets Cct = 75 fF. The worst step is 1.79 MHz at
+and the 6 ns settling of ct set Cct = 75 fF in the first version. The worst step is 1.79 MHz at
 slow, 85 C, against the 6 MHz limit of the specification. With the C-V table
 itself (cubic spline) in place of the fitted polynomial the steps differ by up
 to 1 MHz (tt: 0.17 instead of 1.14 MHz), because the step depends on the
 curvature of the C-V, where the fit is least exact.
 
-Whole-circuit check
--------------------
+Whole-circuit choice
+--------------------
 
 The code above sees the varactors alone. In the whole circuit the
-cross-coupled pair also converts amplitude to capacitance, with a sign that
-changes with corner, so the pushing step of the transistor-level circuit
-differs from the code's. The ctap bench repeats the pushing run with 15 pF
-added to every ct, and a one-off sweep of the pushing bench with cap_cmim
-added to every ct (a deck made from ``benches/pushing.sp`` for this sweep
-and not kept in the project; schematic, at mid tune) gave:
+cross-coupled pair converts amplitude to capacitance too. The crosscap bench
+(``benches/crosscap.sp``, schematic of cross_pair with the nominal tail)
+drives p and n around vdd at 2.5 GHz and takes the pair's differential
+capacitance from the fundamental of its current:
 
 .. list-table::
    :header-rows: 1
 
-   * - Cct added to each ct
-     - none (75 fF)
-     - 0.6 pF
-     - 1.35 pF
-     - 3.0 pF
-   * - tt (MHz)
-     - 1.64
-     - 1.19
-     - 0.82
-     - 0.45
-   * - slow (MHz)
-     - 3.07
-     - 2.26
-     - 1.73
-     - 1.22
-   * - fast (MHz)
-     - 2.26
-     - 2.40
-     - 2.55
-     - 2.70
+   * - Peak differential amplitude (V)
+     - 0.05
+     - 0.2
+     - 0.4
+     - 0.6
+     - 0.8
+     - 1.0
+   * - tt (fF)
+     - 233
+     - 222
+     - 204
+     - 199
+     - 211
+     - 233
+   * - slow (fF)
+     - 233
+     - 218
+     - 198
+     - 190
+     - 198
+     - 218
+   * - fast (fF)
+     - 235
+     - 227
+     - 212
+     - 210
+     - 228
+     - 251
 
-The frequency error 100 ns after enable stayed between 0.014 and 0.034 MHz
-in all twelve enable runs of the same sweep, so the 6 ns settling limit of ct
-is more cautious than the settle_frequency row needs. A lower
-second-harmonic impedance cancels more of the pair's conversion at tt and
-slow and less at fast, and about 0.6 pF added would lower the worst step
-over the corners from 3.07 to 2.40 MHz. Cct stays at 75 fF in this version,
-chosen by the varactors alone, and the ctap_reduction stretch row prints
-the comparison at every run.
+Up to the working swing (0.45 to 0.65 V) the pair loses 24 to 43 fF, as its
+devices leave their small-signal bias, and beyond it gains again, as they
+enter triode at the peaks. For the frequency to stay put while the swing
+grows, the varactors must gain what the pair loses. Extended by the pair's
+term, the cancellation condition reads
+
+    sum over the pairs of (A^2 / 16) (C2 - H(2w) C1^2 / (2 C0)) + dC_pair(A) = 0
+
+The H term always lowers the varactors' capacitance with amplitude, so a
+lower second-harmonic impedance (a larger Cct, a smaller H) makes their
+conversion more positive and cancels more of the pair's loss. At slow the
+pair loses the most and a large Cct helps. At fast the pair loses the least
+and turns around at a smaller swing, and a large Cct over-compensates.
+
+The choice was made on the whole circuit. ``make termination``
+(``theta_tank/termination.py``) copies the netlists, resizes R_ct and Cct of
+varactor_pair and runs the pushing and enable benches at mid tune at the three
+corners, on the core's schematic without wire loads (the drawn core holds one
+termination only). The recorded run gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - R_ct
+     - Cct
+     - Pushing tt, slow, fast (MHz)
+     - Growth error tt, slow, fast (MHz)
+     - Settled to 1 MHz (ns, worst)
+   * - 0.8 kohm
+     - 7 um (75 fF)
+     - 2.23, 3.14, 2.69
+     - 3.89, 2.19, 2.52
+     - 22
+   * - 0.8 kohm
+     - 13 um (0.26 pF)
+     - 1.99, 2.74, 2.85
+     - 4.00, 2.52, 2.41
+     - 22
+   * - 0.8 kohm
+     - 19 um (0.55 pF)
+     - 1.73, 2.31, 2.99
+     - 4.13, 2.92, 2.27
+     - 22
+   * - 0.8 kohm
+     - 25 um (0.96 pF)
+     - 1.57, 1.95, 2.95
+     - 4.34, 3.28, 2.06
+     - 24
+   * - 1.6 kohm
+     - 7 um
+     - 2.23, 3.14, 2.70
+     - 3.68, 2.53, 2.75
+     - 24
+   * - 1.6 kohm
+     - 13 um
+     - 1.99, 2.74, 2.85
+     - 3.83, 2.35, 2.62
+     - 24
+   * - 1.6 kohm
+     - 19 um
+     - 1.73, 2.31, 2.99
+     - 4.01, 2.80, 2.44
+     - 24
+   * - 1.6 kohm
+     - 25 um
+     - 1.57, 1.95, 2.95
+     - 4.25, 3.20, 2.20
+     - 26
+
+The frequency error 100 ns after enable stayed between 0.014 and 0.031 MHz in
+all 24 enable runs. The worst pushing step falls from 3.14 MHz (slow) at
+75 fF to 2.85 MHz (fast) at 0.26 pF, where the worst corner moves from slow to
+fast, and rises again beyond. R_ct moves the pushing step by under 0.01 MHz
+and the growth error by up to 0.3 MHz. The design takes R_ct = 1.6 kohm
+(rppd w 1 um, l 5.7 um) and Cct = 0.26 pF (cap_cmim 13 um square), the case
+with the smallest sum of the worst pushing step and the worst growth error,
+2.85 and 3.83 MHz. By hand, the center tap then settles with a time constant
+of about 2.2 ns (1.6 kohm and four times the shared 1 kohm tune source into
+0.26 pF and the extracted 127 fF of each tap).
+
+The growth error stays near 4 MHz at tt whatever the termination, against
+the 1 MHz aim of the growth_error stretch row: most of it comes from the
+pair's conversion while the swing passes 50 to 90% of final, which the four
+varactor pairs, each in transition over a fraction of the tune window, can
+cancel only in part. The ctap bench in CI compares the chosen termination
+with 15 pF added at every center tap (a lower second-harmonic impedance);
+the comparison with a higher one is the 75 fF case of the table above.
 
 Settling
 --------

@@ -123,6 +123,100 @@ Findings
        bench repeats the pushing run with every tap held at its DC value by
        0.4 nF added, and compares the settled frequency and the step (now).
 
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was reviewed by reading its netlists, benches and
+posts and by simulating it in separate decks, and the plan of the drawn core
+and the model was reviewed against the specification and the lock (P1 to P5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - Cct was set by the settling of the varactors alone. In the whole circuit
+       15 pF on every center tap gave a 21 times smaller pushing step at tt,
+       because the cross-coupled pair converts amplitude to capacitance too.
+     - serious
+     - R_ct and Cct chosen on the whole circuit from a sweep at the three
+       corners: 1.6 kohm and 0.26 pF. The crosscap bench shows the pair's
+       conversion (``doc/center_tap.rst``).
+     - ``make termination`` (recorded), the ctap bench with 15 pF added
+       (CI), the pushing rows on the extracted core.
+   * - R11
+     - The frequency was 45 MHz from final 5 ns after enable and within 1 MHz
+       only from about 18 ns. The 100 ns row hid it.
+     - serious
+     - The enable post prints t_settle_1mhz_ns and growth_error_mhz, and the
+       README's plot starts at enable.
+     - Stretch rows settle_time (80 ns) and growth_error (1 MHz) at every
+       corner and tune 0.1, 0.6 and 1.1 V; pytest on tones with known
+       answers.
+   * - R12
+     - Thin-oxide devices were never held to a voltage rating. The off bank
+       switch sees 1.62 V gate to channel at fast, 85 C, tune 0.1 V.
+     - serious
+     - A stress bench reads node voltages of every thin-oxide device of the
+       core and buffer, against the 1.65 V VGS maximum of the SG13G2 Process
+       Specification (sections 2.1 and 2.2). The off switch stays below it,
+       so its bias is unchanged.
+     - Project row device_stress at fast, 1.32 V, -20 and 85 C, tune 0.1 V.
+       Its gate-bulk figure on the cross-coupled pair exceeds the rating and
+       stands in ``signoff/pending``.
+   * - R13
+     - Supply pushing of about 300 MHz/V through the divider taps.
+     - serious
+     - Not yet built: a supply bench and a divider that holds its taps.
+     - Pending row supply_pushing.
+   * - R14
+     - The specification's own rule script would repeat a check of signoff,
+       whose drc runs the kit's deck with LU.b and the wide-line rules.
+     - minor
+     - No rule script. The row rule_scripts stays in ``signoff/pending``.
+     - drc of ``signoff/core.toml``.
+   * - P1
+     - Once the core is the drawn cell, its leaves drop out of the
+       simulations, and the cv bench stops on an unknown subcircuit.
+     - serious
+     - The listed cells are core, gate_divider, bias and buffer. The core's
+       schematic ``build/core/core.spice`` is made from the leaf netlists by
+       ``theta_tank/netlist.py``, and the cv and crosscap benches include
+       their leaf themselves.
+     - cv in every CI run.
+   * - P2
+     - Benches that name nets inside the core would get new floating nodes
+       after extraction.
+     - serious
+     - ctap, noise and stress use the extracted names (xpair0_ct). ctap checks
+       that every center tap sits at the tune voltage, and ngspice stops on a
+       missing name in noise and stress.
+     - ctap, noise and stress in every CI run; a stress run on the schematic
+       core stopped with "no such vector".
+   * - P3
+     - The model's fixed capacitance could count the varactors twice.
+     - serious
+     - Not yet built (the model).
+     - Pending row model.
+   * - P4
+     - A model fault may not be caught.
+     - serious
+     - Not yet built (the model's fault).
+     - Pending row fault_model.
+   * - P5
+     - The added benches and the core configuration exceed the 30 minute CI
+       aim.
+     - serious
+     - The band-edge pushing, the high-impedance ctap run and the crossings
+       are make targets, and the extracted core is simulated with its
+       parallel fingers merged.
+     - The CI time in the README.
+
 Changes after review
 --------------------
 

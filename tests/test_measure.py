@@ -3,8 +3,9 @@ import pytest
 
 from theta_tank.leeson import fm_noise, leeson, power_sum, signal_power
 from theta_tank.measure import (amplitude, amplitude_share, enable_time, final_window,
-                                frequency, frequency_error, rising_crossings, settle_windows,
-                                step_time, time_average)
+                                frequency, frequency_error, growth_error, growth_windows,
+                                rising_crossings, settle_time, settle_windows, step_time,
+                                time_average)
 from theta_tank.waveform import MeasurementError, read_waveform
 from signals import jittered_time, ramp, tone
 
@@ -157,6 +158,65 @@ def test_settled_tone_has_no_error():
     tank = 0.45 * np.sin(2 * np.pi * F0 * time)
     assert frequency_error(time, tank, T_ENABLE) < 0.01e6
     assert amplitude_share(time, tank, T_ENABLE) == pytest.approx(100.0, abs=0.1)
+
+
+# growth from enable on
+
+def test_growth_windows():
+    windows = growth_windows(T_ENABLE)
+    assert len(windows) == 90
+    assert windows[0] == pytest.approx((T_ENABLE, T_ENABLE + 2e-9), abs=1e-15)
+    assert windows[-1] == pytest.approx((T_ENABLE + 178e-9, T_ENABLE + 180e-9), abs=1e-15)
+
+
+# Noise-sized ringing far off until 10 ns after enable, then a swing past half
+# of the final 0.45 V with two offsets, then final. Segment edges fall on window
+# edges. In the first profile the larger grown error comes first, in the second last.
+GROWS_EARLY_WORST = [(0.0, F0 + 40e6, 1e-4), (10e-9, F0 + 3e6, 0.30), (20e-9, F0 - 1.5e6, 0.40),
+                     (36e-9, F0 + 0.6e6, 0.44), (44e-9, F0, 0.45)]
+GROWS_LATE_WORST = [(0.0, F0 + 40e6, 1e-4), (10e-9, F0 + 1.5e6, 0.30), (20e-9, F0 - 3e6, 0.40),
+                    (36e-9, F0 + 0.6e6, 0.44), (44e-9, F0, 0.45)]
+
+
+def growing(profile, seed=3):
+    time = fine_time(T_ENABLE + 201e-9, seed)
+    segments = [(0.0, *profile[0][1:])] + [(T_ENABLE + start, *rest) for start, *rest in profile[1:]]
+    return time, tone(time, segments)
+
+
+@pytest.mark.parametrize("profile", [GROWS_EARLY_WORST, GROWS_LATE_WORST])
+def test_growth_error_and_settle_time(profile):
+    time, tank = growing(profile)
+    assert growth_error(time, tank, T_ENABLE) == pytest.approx(3e6, abs=0.05e6)
+    assert settle_time(time, tank, T_ENABLE) == pytest.approx(36e-9, abs=1e-12)
+
+
+def test_growth_error_skips_the_swing_below_half():
+    profile = [(0.0, F0 + 40e6, 1e-4), (10e-9, F0 + 8e6, 0.20), (20e-9, F0 + 2e6, 0.30),
+               (30e-9, F0, 0.45)]
+    time, tank = growing(profile)
+    assert growth_error(time, tank, T_ENABLE) == pytest.approx(2e6, abs=0.05e6)
+    assert settle_time(time, tank, T_ENABLE) == pytest.approx(30e-9, abs=1e-12)
+
+
+def test_settled_from_enable():
+    time = fine_time(T_ENABLE + 201e-9, seed=5)
+    tank = 0.45 * np.sin(2 * np.pi * F0 * time)
+    assert settle_time(time, tank, T_ENABLE) == 0.0
+    assert growth_error(time, tank, T_ENABLE) < 0.01e6
+
+
+def test_silent_windows_count_as_unsettled():
+    time = fine_time(T_ENABLE + 201e-9, seed=6)
+    tank = np.where(time < T_ENABLE + 12e-9, 0.0, 0.45 * np.sin(2 * np.pi * F0 * time))
+    assert settle_time(time, tank, T_ENABLE) == pytest.approx(12e-9, abs=1e-12)
+
+
+def test_growth_that_never_reaches_half_fails():
+    time = fine_time(T_ENABLE + 201e-9, seed=7)
+    tank = np.where(time < T_ENABLE + 180e-9, 0.1, 0.45) * np.sin(2 * np.pi * F0 * time)
+    with pytest.raises(MeasurementError, match="never reaches 50%"):
+        growth_error(time, tank, T_ENABLE)
 
 
 # waveform files

@@ -36,7 +36,8 @@ def test_enable(tmp_path):
     write_enable(tmp_path)
     result = figures(run_post("enable", tmp_path))
     assert list(result) == ["df_100ns_mhz", "amp_100ns_pct", "swing_mv", "power_mw",
-                            "f_final_ghz", "amp_final_mv", "t_enable_ns"]
+                            "f_final_ghz", "amp_final_mv", "t_enable_ns", "t_settle_1mhz_ns",
+                            "growth_error_mhz"]
     assert result["df_100ns_mhz"] == pytest.approx(2.0, abs=0.05)
     assert result["amp_100ns_pct"] == pytest.approx(80.0, abs=0.1)
     assert result["swing_mv"] == pytest.approx(250.0, abs=0.5)
@@ -44,6 +45,8 @@ def test_enable(tmp_path):
     assert result["f_final_ghz"] == pytest.approx(2.4, abs=1e-5)
     assert result["amp_final_mv"] == pytest.approx(450.0, abs=0.5)
     assert result["t_enable_ns"] == pytest.approx(7.3, abs=1e-3)
+    assert result["t_settle_1mhz_ns"] == pytest.approx(110.0, abs=1e-3)
+    assert result["growth_error_mhz"] == pytest.approx(2.0, abs=0.05)
 
 
 def test_enable_run_too_short(tmp_path):

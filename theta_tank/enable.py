@@ -1,5 +1,6 @@
 from theta_tank.measure import (amplitude, amplitude_share, enable_time, final_window,
-                                frequency, frequency_error, time_average)
+                                frequency, frequency_error, growth_error, settle_time,
+                                time_average)
 from theta_tank.waveform import MeasurementError, read_waveform, run_post, signoff_dir
 
 COLUMNS = ["tank", "output", "en", "supply", "vddpin"]
@@ -25,6 +26,8 @@ def figures(directory):
         "f_final_ghz": frequency(time, tank, start, stop) / 1e9,
         "amp_final_mv": amplitude(time, tank, start, stop) * 1e3,
         "t_enable_ns": t_enable * 1e9,
+        "t_settle_1mhz_ns": settle_time(time, tank, t_enable) * 1e9,
+        "growth_error_mhz": growth_error(time, tank, t_enable) / 1e6,
     }
 
 

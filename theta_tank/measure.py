@@ -9,6 +9,11 @@ SETTLE_START = 100e-9
 SETTLE_WIDTH = 10e-9
 SETTLE_STEP = 2.5e-9
 
+# windows from enable on, while the swing grows
+GROWTH_WIDTH = 2e-9
+GROWTH_SHARE = 0.5
+SETTLE_BAND = 1e6
+
 # Crossings of a tone are counted with a hysteresis of this share of its
 # peak-to-peak, so that noise near zero cannot add a cycle.
 HYSTERESIS = 0.05
@@ -73,10 +78,15 @@ def window(time, signal, start, stop):
     return time[inside], signal[inside]
 
 
-def tone_crossings(time, signal, start, stop):
-    """Rising zero crossings of an oscillation in a window, at least two."""
+def tone_crossings(time, signal, start, stop, required=True):
+    """Rising zero crossings of an oscillation in a window, at least two.
+
+    With required false, a window with fewer than two crossings gives an empty array.
+    """
     time, signal = window(time, signal, start, stop)
     crossings = rising_crossings(time, signal, 0.0, HYSTERESIS * np.ptp(signal))
+    if crossings.size < 2 and not required:
+        return np.empty(0)
     if crossings.size < 2:
         raise MeasurementError(
             f"{crossings.size} rising zero crossings in {_ns(start)} to {_ns(stop)}, "
@@ -176,3 +186,57 @@ def amplitude_share(time, signal, t_enable):
         raise MeasurementError("no oscillation in the final window")
     return min(100.0 * amplitude(time, signal, *span) / final
                for span in settle_windows(t_enable))
+
+
+def growth_windows(t_enable):
+    """Back-to-back 2 ns windows from the enable edge to the start of the final window."""
+    count = int(round(FINAL_START / GROWTH_WIDTH))
+    starts = t_enable + GROWTH_WIDTH * np.arange(count)
+    return [(start, start + GROWTH_WIDTH) for start in starts]
+
+
+def growth_track(time, signal, t_enable):
+    """Frequency and amplitude of each growth window.
+
+    A window with fewer than two rising crossings has no frequency (nan) and
+    no amplitude (0). Returns the window ends, frequencies and amplitudes.
+    """
+    ends, frequencies, amplitudes = [], [], []
+    for start, stop in growth_windows(t_enable):
+        crossings = tone_crossings(time, signal, start, stop, required=False)
+        ends.append(stop)
+        if crossings.size == 0:
+            frequencies.append(np.nan)
+            amplitudes.append(0.0)
+            continue
+        frequencies.append((crossings.size - 1) / (crossings[-1] - crossings[0]))
+        amplitudes.append(amplitude(time, signal, start, stop))
+    return np.array(ends), np.array(frequencies), np.array(amplitudes)
+
+
+def settle_time(time, signal, t_enable):
+    """Time from enable to the end of the last growth window more than 1 MHz from final.
+
+    A window without a frequency counts as more than 1 MHz away. Returns 0 when
+    every window is within 1 MHz.
+    """
+    final = frequency(time, signal, *final_window(t_enable))
+    ends, frequencies, _ = growth_track(time, signal, t_enable)
+    outside = ~(np.abs(frequencies - final) <= SETTLE_BAND)
+    if not outside.any():
+        return 0.0
+    return ends[np.flatnonzero(outside)[-1]] - t_enable
+
+
+def growth_error(time, signal, t_enable):
+    """Largest |f(window) - f_final| over the growth windows from the first one
+    whose amplitude passes half the final amplitude, in Hz."""
+    start, stop = final_window(t_enable)
+    final = frequency(time, signal, start, stop)
+    final_amplitude = amplitude(time, signal, start, stop)
+    _, frequencies, amplitudes = growth_track(time, signal, t_enable)
+    grown = np.flatnonzero(amplitudes >= GROWTH_SHARE * final_amplitude)
+    if grown.size == 0:
+        raise MeasurementError(
+            f"the amplitude never reaches {GROWTH_SHARE:.0%} of final before the final window")
+    return np.abs(frequencies[grown[0]:] - final).max()

@@ -6,15 +6,17 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from theta_tank.measure import (SETTLE_START, amplitude, enable_time, final_window, frequency,
-                                settle_windows)
+from theta_tank.measure import (GROWTH_WIDTH, SETTLE_BAND, SETTLE_START, enable_time,
+                                final_window, frequency, growth_track)
 from theta_tank.waveform import MeasurementError, read_waveform
 
 COLUMNS = ["tank", "en"]
 USAGE = "usage: python3 -m theta_tank.plot ENABLE_DAT OUTPUT_PNG"
 
-# settling limit on the frequency error at 100 ns
-BAND_MHZ = 1.0
+BAND_MHZ = SETTLE_BAND / 1e6
+
+# the error axis is clipped, because the first windows after enable are tens of MHz off
+ERROR_RANGE_MHZ = 20.0
 
 # 800 x 500 pixels
 SIZE_INCHES = (8.0, 5.0)
@@ -22,21 +24,21 @@ DPI = 100
 
 
 def traces(path):
-    """Tank voltage and the per-window amplitude and frequency error of one enable run.
+    """Tank voltage and the amplitude and frequency error of each 2 ns window from enable on.
 
     Times are in ns after the enable edge, the error in MHz from the final frequency.
     """
     wave = read_waveform(path, COLUMNS)
     time, tank = wave["time"], wave["tank"]
     t_enable = enable_time(time, wave["en"])
-    windows = settle_windows(t_enable)
     final = frequency(time, tank, *final_window(t_enable))
+    ends, frequencies, amplitudes = growth_track(time, tank, t_enable)
     return {
         "time_ns": (time - t_enable) * 1e9,
         "tank_v": tank,
-        "center_ns": np.array([0.5 * (start + stop) - t_enable for start, stop in windows]) * 1e9,
-        "amplitude_v": np.array([amplitude(time, tank, *span) for span in windows]),
-        "error_mhz": np.array([frequency(time, tank, *span) - final for span in windows]) / 1e6,
+        "center_ns": (ends - 0.5 * GROWTH_WIDTH - t_enable) * 1e9,
+        "amplitude_v": amplitudes,
+        "error_mhz": (frequencies - final) / 1e6,
         "final_ns": (np.array(final_window(t_enable)) - t_enable) * 1e9,
         "final_ghz": final / 1e9,
     }
@@ -52,9 +54,9 @@ def draw(trace):
     # Hundreds of cycles share the width, and without antialiasing the PNG is a third the size.
     tank_axes.plot(trace["time_ns"], trace["tank_v"], linewidth=0.3, color="tab:blue",
                    antialiased=False, label="v(lp) - v(ln)")
-    for sign, label in [(1, "amplitude per 10 ns window"), (-1, None)]:
-        tank_axes.plot(trace["center_ns"], sign * trace["amplitude_v"], marker="o",
-                       markersize=2.5, linewidth=1.0, color="tab:orange", label=label)
+    for sign, label in [(1, "amplitude per 2 ns window"), (-1, None)]:
+        tank_axes.plot(trace["center_ns"], sign * trace["amplitude_v"], linewidth=1.0,
+                       color="tab:orange", label=label)
     tank_axes.axvline(settle_ns, color="0.3", linestyle="--", linewidth=0.8)
     tank_axes.set_ylabel("tank voltage (V)")
     tank_axes.set_title("Enable settling", fontsize=10)
@@ -65,8 +67,11 @@ def draw(trace):
                        label=f"±{BAND_MHZ:g} MHz")
     error_axes.axvspan(*trace["final_ns"], color="0.85",
                        label=f"final window, {trace['final_ghz']:.5f} GHz")
-    error_axes.plot(trace["center_ns"], trace["error_mhz"], marker="o", markersize=2.5,
-                    linewidth=1.0, color="tab:red", label="error per 10 ns window")
+    error_axes.plot(trace["center_ns"], np.clip(trace["error_mhz"], -ERROR_RANGE_MHZ,
+                                                ERROR_RANGE_MHZ),
+                    marker="o", markersize=2.0, linewidth=1.0, color="tab:red",
+                    label=f"error per 2 ns window, clipped at ±{ERROR_RANGE_MHZ:g} MHz")
+    error_axes.set_ylim(-1.1 * ERROR_RANGE_MHZ, 1.1 * ERROR_RANGE_MHZ)
     error_axes.axvline(settle_ns, color="0.3", linestyle="--", linewidth=0.8,
                        label=f"{settle_ns:g} ns after enable")
     error_axes.set_xlabel("time after enable (ns)")

@@ -7,8 +7,8 @@ E {}
 T {varactor: 0.16 um keeps the depletion side nearly flat so the four pairs tune monotonically at every corner, 56 um2 gives 0.33 pF of range for four pairs} -40 -340 0 0 0.2 0.2 {}
 T {Cc: 1.5 pF against up to 0.63 pF of varactor passes most of the swing and range, two 22.27 um units each because the generator stops at 30 um} -40 -300 0 0 0.2 0.2 {}
 T {R_g: largest value with the gate nodes recovered in 15 ns at wcs, with the four pairs 7 to 8% of tank Q} -40 -260 0 0 0.2 0.2 {}
-T {R_ct: holds ct at tune, 800 ohm so that ct settles in 6 ns behind the shared 1 kohm tune source} -40 -220 0 0 0.2 0.2 {}
-T {Cct: largest cap_cmim within the 6 ns settling of ct, a lower second-harmonic impedance trims the amplitude shift} -40 -180 0 0 0.2 0.2 {}
+T {R_ct: holds ct at tune, 1.6 kohm with Cct gives the smallest worst pushing step and growth error of the whole-circuit sweep} -40 -220 0 0 0.2 0.2 {}
+T {Cct: 13 um square (0.26 pF), second-harmonic termination chosen on the whole circuit against the conversion of the cross-coupled pair} -40 -180 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -100 0 0 {name=p1 lab=p}
 C {iopin.sym} -200 -80 0 0 {name=p2 lab=n}
 C {ipin.sym} -200 -60 0 0 {name=p3 lab=tune}
@@ -42,9 +42,9 @@ C {lab_pin.sym} 760 30 0 1 {name=l14 lab=gp}
 C {sg13g2_pr/rppd.sym} 880 0 0 0 {name=R2 w=0.5e-6 l=9.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 -30 0 1 {name=l15 lab=gate}
 C {lab_pin.sym} 880 30 0 1 {name=l16 lab=gn}
-C {sg13g2_pr/rppd.sym} 1080 0 0 0 {name=R3 w=1e-6 l=2.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 0 0 0 {name=R3 w=1e-6 l=5.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 -30 0 1 {name=l17 lab=tune}
 C {lab_pin.sym} 1080 30 0 1 {name=l18 lab=ct}
-C {sg13g2_pr/cap_cmim.sym} 1280 0 0 0 {name=C3 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 0 0 0 {name=C3 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=l19 lab=ct}
 C {lab_pin.sym} 1280 30 0 1 {name=l20 lab=vss}

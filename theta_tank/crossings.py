@@ -1,0 +1,78 @@
+"""Run each block's shortest benches once at the crossings of the specification's ranges.
+
+The corners are those of records/crossings.toml beyond the configuration's own. Each bench runs
+at the corner's own temperature, the enable bench at mid tune. Results go to build/crossings/.
+"""
+
+import csv
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIGURATION = "records/crossings.toml"
+BENCHES = {"enable": ["vtune=0.6"], "pushing": [], "coverage": [], "idle": ["iref=0"]}
+
+
+class CrossingError(Exception):
+    pass
+
+
+def corners():
+    """Name and temperature of each crossing corner."""
+    table = tomllib.loads((ROOT / CONFIGURATION).read_text())
+    found = [(corner["name"], corner["temp"]) for corner in table.get("corner", [])]
+    if not found:
+        raise CrossingError(f"{CONFIGURATION} names no corner of its own")
+    return found
+
+
+def simulate(bench, corner, temp, output):
+    settings = ",".join([f"temp={temp}", *BENCHES[bench]])
+    log = output / f"{bench}_{corner}.log"
+    with log.open("w") as handle:
+        result = subprocess.run(["signoff", "sim", CONFIGURATION, bench, "--corner", corner,
+                                 "--at", settings, "--samples", "0"],
+                                cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+    table = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / "values.csv"
+    if result.returncode != 0 or not table.is_file():
+        return [(bench, corner, "run failed", "", "", log.name)]
+    with table.open() as handle:
+        rows = [(bench, corner, row["row"], row["value"], row["unit"], row["netlist"])
+                for row in csv.DictReader(handle)]
+    shutil.copy(table, output / f"{bench}_{corner}.csv")
+    return rows or [(bench, corner, "no value", "", "", log.name)]
+
+
+def main(arguments):
+    if arguments:
+        print("usage: python3 -m theta_tank.crossings", file=sys.stderr)
+        return 2
+    output = ROOT / "build" / "crossings"
+    output.mkdir(parents=True, exist_ok=True)
+    points = corners()
+
+    # runs of one bench share an output folder, so each bench takes its corners in turn
+    def run_bench(bench):
+        return [row for corner, temp in points for row in simulate(bench, corner, temp, output)]
+
+    with ThreadPoolExecutor(len(BENCHES)) as pool:
+        results = [row for rows in pool.map(run_bench, BENCHES) for row in rows]
+
+    with (output / "results.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["bench", "corner", "row", "value", "unit", "netlist"])
+        writer.writerows(results)
+    print((output / "results.csv").read_text())
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except CrossingError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
