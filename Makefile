@@ -9,7 +9,7 @@ CORE_LEAVES := varactor_pair capacitor_bank cross_pair
 GENERATED := build/core/core.spice build/core/loads.spice $(CORE_LEAVES:%=build/core/%.spice)
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 
-.PHONY: all netlists layout extract python enable termination crossings band-pushing test check clean
+.PHONY: all netlists layout extract python enable termination crosscap crossings band-pushing test check clean
 
 all: netlists layout extract
 
@@ -66,6 +66,10 @@ build/extracted/core_merged.spice: build/layout/core.gds build/core/core.spice l
 
 termination: netlists python
 	$(PYTHON) -m theta_tank.termination
+
+# the cross-coupled pair's large-signal capacitance against amplitude, on its leaf schematic
+crosscap: netlists python
+	signoff sim signoff/theta_tank.toml crosscap --corner tt,slow,fast
 
 band-pushing: netlists layout extract python
 	$(PYTHON) -m theta_tank.band_pushing

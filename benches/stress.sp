@@ -3,7 +3,8 @@ Theta-Tank terminal voltages of the thin-oxide devices of the core and the buffe
 .include ../spice/core.spice
 .include ../spice/coil.spice
 .include fixture.spice
-.param vdd=1.2 vtune=0.1 iref=50u code=0 noise_sigma=3.5u
+.param vdd=1.2 vtune=0.1 iref=50u code=0 noise_sigma=3.5u code_forced=-1
+.csparam code_forced={code_forced}
 
 * enable, tune and reference
 venable enraw 0 pulse(0 {vdd} 5n 100p 100p 1 2)
@@ -15,6 +16,16 @@ ireference vddpin irefpin {iref}
 * Nets inside the core carry the extracted core's flat names (xpair0_gp for xpair0.gp). ngspice takes
 * an unknown name in an expression for an error, so a net missing from the extraction stops the run.
 .include select_code.spice
+
+* a forced code in place of the picked one, for the bank switches off
+.control
+if code_forced >= 0
+  alterparam code = $&code_forced
+  reset
+  echo code forced to $&code_forced
+end
+.endc
+
 .control
 save v(lp) v(ln) v(en) v(vddpin) v(tune) v(b0) v(b1)
 + v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.nbias) v(xdut.nbuf) v(xdut.vbuf)

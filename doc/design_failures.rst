@@ -51,3 +51,38 @@ Admittance sign in the AC benches
 The first startup bench drove its AC probe into ln, so v(lp, ln) was minus the
 tank impedance and the tank resistance came out negative. The probe now drives
 lp.
+
+Band coverage on the extracted core
+-----------------------------------
+
+With the core drawn, the extraction gave about 220 fF of wiring on each tank
+line against the 62 fF estimated. The first full run on the extracted core
+(``signoff run signoff/theta_tank.toml``) then missed the coverage row at the
+fast corner by 14.5 MHz at -20 C and 17.7 MHz at 85 C. Every code spans about
+150 MHz, and at each corner the band sat against the lower edge of its best
+code, so the low band edge fell outside it at fast. Because the whole frequency
+plan sat high against the band, CF grew from 24.2 to 25.4 um (0.88 to
+0.97 pF), and the coverage bench on the extracted core gave 18.2 to 29.7 MHz
+of margin at the three corners at -20 and 85 C (``signoff sim
+signoff/theta_tank.toml coverage``). A 24.7 um step first gave only 0.7 MHz at
+fast, 85 C. At 25.4 um the TopMetal1 of the supply rail stood 1.3 um from the
+top plate of C0P (TM1.b), so the rail's inner edge now follows C0P.
+
+Extraction of every finger
+--------------------------
+
+Magic extracts each finger of a generated device as a device of its own, 851
+in the core. The enable transient of the whole circuit on that netlist ran for
+more than ten minutes at one corner. ``layout/merge_fingers.py`` joins the
+fingers of each device into one device with the summed width and junction
+areas, checks that the areas add up, and keeps Magic's wiring capacitance,
+which brought the same run to about two minutes.
+
+Label lookup in the core script
+-------------------------------
+
+``findlabel`` in batch Magic searches from the current box, and the core
+script's first pin lookup after placing a block found nothing until the box
+was reset with ``box 0 0 0 0``. The block scripts and the core script also
+share one Tcl interpreter, so a global of one script overwrote another's of the
+same name. Each script's globals now carry its block's name.

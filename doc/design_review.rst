@@ -217,6 +217,48 @@ and the model was reviewed against the specification and the lock (P1 to P5).
        parallel fingers merged.
      - The CI time in the README.
 
+Review of the termination and stress changes
+--------------------------------------------
+
+The changes of R10 and R12 were reviewed before the core was drawn, from the
+specification and the changed schematics, benches and posts alone, by
+simulating them in separate decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Finding
+     - What was done
+   * - The stress bench ran only the code that the calibration picks, which
+       at fast is the one with every bank switch on, so the off switch was
+       never seen at fast. With code 0 forced it reached 1.658 V at 85 C and
+       1.664 V at -20 C.
+     - The stress row runs both the picked code and code 0 (code_forced).
+       After CF grew for the extracted wiring, the worst switch figure is
+       1.628 V (MS1, code 0, -20 C), below the rating, so the off-state bias
+       is unchanged.
+   * - The gate-bulk figure of the cross-coupled pair exceeds 1.65 V, and
+       the rating names the gate-source voltage only.
+     - The row keeps all four voltages, as the specification asks, and its
+       gate-bulk figure stands in ``signoff/pending``. The pair is in
+       inversion while its gate is above vdd, so the oxide then sees its
+       gate-source and gate-drain voltages, and no device's exceeds
+       1.628 V.
+   * - growth_error counted a 2 ns window once its mean amplitude passed
+       half of final, so where the grid fell against the growth decided
+       whether the cycles before the pass were counted.
+     - A window counts once its smallest cycle passes half of final. pytest
+       has a case whose window straddles the pass (2 MHz, 4.5 MHz by the old
+       rule).
+   * - The growth error reaches 13 to 14 MHz at slow, 85 C and fast, -20 C.
+     - Recorded in ``doc/crossings.rst``; the growth_error row is a stretch
+       row and stays missed.
+   * - The termination sweep removed the core's layout key but not its
+       extracted key, so its configuration named an extraction without a
+       layout.
+     - ``theta_tank/termination.py`` removes both keys.
+
 Changes after review
 --------------------
 

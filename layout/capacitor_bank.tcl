@@ -1,5 +1,5 @@
 # device sizes
-set capacitor_bank_fixed_side 24.2       ;# CF, about 0.88 pF, puts code 1 and 2 across the band at tt
+set capacitor_bank_fixed_side 25.4       ;# CF, about 0.97 pF, centres the band in one code at each corner with the drawn wiring
 set capacitor_bank_bit0_side 13.30       ;# C0P, C0N, differential step of 0.115 pF at tt
 set capacitor_bank_bit1_side 18.79       ;# C1P, C1N, differential step of 0.23 pF at tt
 set capacitor_bank_switch_finger 2       ;# MS0, MS1 finger width, series-branch Q of 40 or more at slow
@@ -213,11 +213,12 @@ capacitor_bank_paint metal5 [expr {$capacitor_bank_fixed_side / 2.0 + 0.6}] $cap
 set capacitor_bank_slot_top [expr {$capacitor_bank_mim_bottom + $capacitor_bank_bit0_side + 0.6}]
 set capacitor_bank_slot_left [expr {$capacitor_bank_bit0_x + $capacitor_bank_bit0_side / 2.0 + 0.6}]
 set capacitor_bank_slot_right [expr {$capacitor_bank_bit1_x - $capacitor_bank_bit1_side / 2.0 - 0.6}]
+set capacitor_bank_rail_inner [expr {-$capacitor_bank_bit0_x + $capacitor_bank_bit0_side / 2.0 + 1.5}]   ;# 1.7 from the TopMetal1 of C0
 foreach side {-1 1} {
     capacitor_bank_paint metal5 [expr {$capacitor_bank_slot_left * $side}] $capacitor_bank_plane_bottom \
         [expr {$capacitor_bank_slot_right * $side}] $capacitor_bank_slot_top
-    capacitor_bank_paint metal6 [expr {53.0 * $side}] $capacitor_bank_plane_bottom [expr {62.5 * $side}] $capacitor_bank_plane_top
-    capacitor_bank_paint via5 [expr {53.4 * $side}] [expr {$capacitor_bank_plane_bottom + 0.4}] \
+    capacitor_bank_paint metal6 [expr {$capacitor_bank_rail_inner * $side}] $capacitor_bank_plane_bottom [expr {62.5 * $side}] $capacitor_bank_plane_top
+    capacitor_bank_paint via5 [expr {($capacitor_bank_rail_inner + 0.4) * $side}] [expr {$capacitor_bank_plane_bottom + 0.4}] \
         [expr {62.1 * $side}] [expr {$capacitor_bank_plane_top - 0.4}]
     capacitor_bank_paint via6 [expr {57.5 * $side}] $capacitor_bank_plane_bottom [expr {62.5 * $side}] $capacitor_bank_plane_top
 }

@@ -199,6 +199,15 @@ def test_growth_error_skips_the_swing_below_half():
     assert settle_time(time, tank, T_ENABLE) == pytest.approx(30e-9, abs=1e-12)
 
 
+def test_growth_error_skips_a_window_that_straddles_half():
+    # the swing passes half at 11 ns, inside the 10 to 12 ns window, whose mean
+    # amplitude is past half while its first cycles are not
+    profile = [(0.0, F0 + 40e6, 1e-4), (10e-9, F0 + 8e6, 0.20), (11e-9, F0 + 2e6, 0.40),
+               (30e-9, F0, 0.45)]
+    time, tank = growing(profile)
+    assert growth_error(time, tank, T_ENABLE) == pytest.approx(2e6, abs=0.05e6)
+
+
 def test_settled_from_enable():
     time = fine_time(T_ENABLE + 201e-9, seed=5)
     tank = 0.45 * np.sin(2 * np.pi * F0 * time)

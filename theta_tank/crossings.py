@@ -31,19 +31,26 @@ def corners():
 
 
 def simulate(bench, corner, temp, output):
-    settings = ",".join([f"temp={temp}", *BENCHES[bench]])
     log = output / f"{bench}_{corner}.log"
-    with log.open("w") as handle:
-        result = subprocess.run(["signoff", "sim", CONFIGURATION, bench, "--corner", corner,
-                                 "--at", settings, "--samples", "0"],
-                                cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
-    table = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / "values.csv"
-    if result.returncode != 0 or not table.is_file():
-        return [(bench, corner, "run failed", "", "", log.name)]
-    with table.open() as handle:
+    kept = output / f"{bench}_{corner}.csv"
+
+    # a crossing already simulated keeps its table, so an interrupted run resumes
+    if not kept.is_file():
+        # one --at for each setting, since commas inside one make a sweep
+        settings = [argument for setting in [f"temp={temp}", *BENCHES[bench]]
+                    for argument in ("--at", setting)]
+        with log.open("w") as handle:
+            result = subprocess.run(["signoff", "sim", CONFIGURATION, bench, "--corner", corner,
+                                     *settings, "--samples", "0"],
+                                    cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+        table = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / "values.csv"
+        # signoff sim exits with 1 when a row is missed, which is recorded like any figure
+        if result.returncode not in (0, 1) or not table.is_file():
+            return [(bench, corner, "run failed", "", "", log.name)]
+        shutil.copy(table, kept)
+    with kept.open() as handle:
         rows = [(bench, corner, row["row"], row["value"], row["unit"], row["netlist"])
                 for row in csv.DictReader(handle)]
-    shutil.copy(table, output / f"{bench}_{corner}.csv")
     return rows or [(bench, corner, "no value", "", "", log.name)]
 
 

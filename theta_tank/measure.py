@@ -108,14 +108,19 @@ def frequency(time, signal, start, stop):
     return (crossings.size - 1) / (crossings[-1] - crossings[0])
 
 
-def amplitude(time, signal, start, stop):
-    """Mean over the whole cycles in [start, stop] of half the cycle's peak-to-peak."""
+def cycle_amplitudes(time, signal, start, stop):
+    """Half the peak-to-peak of each whole cycle in [start, stop]."""
     crossings = tone_crossings(time, signal, start, stop)
     bounds = np.searchsorted(time, crossings)
     signal = signal[:bounds[-1]]
     peak_to_peak = (np.maximum.reduceat(signal, bounds[:-1])
                     - np.minimum.reduceat(signal, bounds[:-1]))
-    return 0.5 * peak_to_peak.mean()
+    return 0.5 * peak_to_peak
+
+
+def amplitude(time, signal, start, stop):
+    """Mean over the whole cycles in [start, stop] of half the cycle's peak-to-peak."""
+    return cycle_amplitudes(time, signal, start, stop).mean()
 
 
 def time_average(time, signal, start, stop):
@@ -230,12 +235,19 @@ def settle_time(time, signal, t_enable):
 
 def growth_error(time, signal, t_enable):
     """Largest |f(window) - f_final| over the growth windows from the first one
-    whose amplitude passes half the final amplitude, in Hz."""
+    whose every cycle passes half the final amplitude, in Hz.
+
+    The smallest cycle decides, so that a window which straddles the pass does
+    not count, wherever the 2 ns grid falls against the growth.
+    """
     start, stop = final_window(t_enable)
     final = frequency(time, signal, start, stop)
     final_amplitude = amplitude(time, signal, start, stop)
-    _, frequencies, amplitudes = growth_track(time, signal, t_enable)
-    grown = np.flatnonzero(amplitudes >= GROWTH_SHARE * final_amplitude)
+    _, frequencies, _ = growth_track(time, signal, t_enable)
+    smallest = np.array([
+        cycle_amplitudes(time, signal, *span).min() if np.isfinite(frequency_) else 0.0
+        for span, frequency_ in zip(growth_windows(t_enable), frequencies)])
+    grown = np.flatnonzero(smallest >= GROWTH_SHARE * final_amplitude)
     if grown.size == 0:
         raise MeasurementError(
             f"the amplitude never reaches {GROWTH_SHARE:.0%} of final before the final window")

@@ -18,7 +18,7 @@ from theta_tank import netlist
 ROOT = Path(__file__).resolve().parents[1]
 LINKED = ["benches", "spice", "theta_tank"]
 CONFIGURATION = "signoff/theta_tank.toml"
-LAYOUT_KEY = 'layout = "build/layout/core.gds"\n'
+LAYOUT_KEYS = ['layout = "build/layout/core.gds"\n', 'extracted = "build/extracted/core_merged.spice"\n']
 
 CORNERS = ["tt", "slow", "fast"]
 BENCHES = {"pushing": ["pushing"], "enable": ["settle_frequency", "growth_error", "settle_time"]}
@@ -60,9 +60,11 @@ def prepare(folder, rct_length, cct_side):
     for limits in (ROOT / "signoff").glob("*.limits.toml"):
         shutil.copy(limits, folder / "signoff" / limits.name)
     configuration = (ROOT / CONFIGURATION).read_text()
-    if configuration.count(LAYOUT_KEY) != 1:
-        raise SweepError(f"{CONFIGURATION}: expected the core's layout key once")
-    (folder / CONFIGURATION).write_text(configuration.replace(LAYOUT_KEY, ""))
+    for key in LAYOUT_KEYS:
+        if configuration.count(key) != 1:
+            raise SweepError(f"{CONFIGURATION}: expected {key.strip()!r} once")
+        configuration = configuration.replace(key, "")
+    (folder / CONFIGURATION).write_text(configuration)
     leaves = [folder / "build" / "xschem" / f"{name}.spice"
               for name in ("varactor_pair", "capacitor_bank", "cross_pair")]
     (folder / "build" / "core").mkdir()

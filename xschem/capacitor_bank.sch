@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CF: fixed capacitor, 24.2 um square for about 0.88 pF, which puts code 1 and 2 across the band at tt} -250 -480 0 0 0.2 0.2 {}
+T {CF: fixed capacitor, 25.4 um square for about 0.97 pF, which with the drawn wiring centres the band in code 3 at fast, code 2 at tt and code 1 at slow} -250 -480 0 0 0.2 0.2 {}
 T {C0P, C0N: 13.30 um square for a differential step of 0.115 pF, C1P, C1N: 18.79 um square for 0.23 pF} -250 -460 0 0 0.2 0.2 {}
 T {top plate (PLUS) on the switch node to keep the off capacitance small} -250 -440 0 0 0.2 0.2 {}
 T {MS0: 39 fingers, MS1: 79 fingers of 2 um at L = 0.13 um, series-branch Q of 40 or more at 2.4 GHz when on, also at slow} 300 -120 0 0 0.2 0.2 {}
@@ -12,7 +12,7 @@ T {odd finger counts give both switch nodes the same junction area} 300 -100 0 0
 T {R0P to R1N: about 14 kohm, small loss in the tank when the bit is clear, bit 1 settles within 100 ns of enable} 300 230 0 0 0.2 0.2 {}
 T {MPE, MNE: enable inverter; NOR gates (MPA, MPB, MNA, MNB) take x0 and x1 high only for a clear bit while en is high} -250 330 0 0 0.2 0.2 {}
 T {NMOS at L = 0.13 um and PMOS at L = 0.3 um for the least leakage at fast and 85 C, PMOS wide for fast settling} -250 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -150 -300 0 0 {name=CF model=cap_cmim w=24.2e-6 l=24.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -150 -300 0 0 {name=CF model=cap_cmim w=25.4e-6 l=25.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -150 -330 0 1 {name=l1 lab=p}
 C {lab_pin.sym} -150 -270 0 1 {name=l2 lab=n}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C0P model=cap_cmim w=13.30e-6 l=13.30e-6 m=1 spiceprefix=X}

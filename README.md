@@ -38,47 +38,65 @@ The design and its derivations are in `doc/`: `center_tap.rst` (varactors, divid
 
 ## Results
 
-Every figure below comes from the schematics (xschem netlists with estimated wire loads, no layout yet), in the CI run of `make check` on this revision (`signoff run signoff/theta_tank.toml`, 135 pytest tests passed, verdict SIGNOFF OPEN). Each is the worst value over the row's corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with -20 and 85 C where the row names them.
+The core (four varactor_pair, capacitor_bank and cross_pair) is drawn and extracted; gate_divider, bias and buffer are schematics. Every whole-circuit figure below comes from the extracted core in the run of `signoff run signoff/theta_tank.toml` on this revision (verdict SIGNOFF FAIL, all of whose failed rows stand in `signoff/pending`; see below). The cv bench and the rows built on it simulate the varactor_pair schematic alone. Each figure is the worst value over the row's corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with -20 and 85 C where the row names them. signoff's status column reads "on the schematic" for every row, because three of the four listed cells have no layout; the cells file of each run holds the extracted core ("core, extracted by the project").
 
-| Row | Limit | Worst value | Where |
-|---|---|---|---|
-| function_typ, frequency error 100 ns after enable | at most 1 MHz | 0.026 MHz | tt, tune 0.6 V |
-| settle_frequency | at most 1 MHz | 0.032 MHz | slow, tune 0.6 V (9 runs) |
-| settle_amplitude, share of final amplitude | at least 90% | 99.99% | slow, tune 0.6 V (9 runs) |
-| coverage, band margin within one code | at least 0 MHz | 14.4 MHz | fast, 85 C |
-| pushing, 60% to 100% tail | at most 6 MHz | 3.07 MHz | slow |
-| pushing_mismatch, 10 samples | at most 6 MHz | 2.89 MHz | tt |
-| swing, differential output peak | at least 400 mV | 542 mV | slow, -20 C |
-| power | at most 5.8 mW | 5.22 mW | tt |
-| idle_current, reference off | at most 2 uA | 0.50 uA | fast |
-| quiet, output swing when disabled | at most 4 mV | 0.021 mV | fast |
-| startup, small-signal loop gain | at least 2 | 2.67 | fast |
-| monotonic (model) | no reversal | not built | pending |
-| model_agreement | at most 1% | not built | pending |
-| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -110.1 dBc/Hz, missed | tt |
-| kvco_ratio (stretch, model) | at most 2 | not built | pending |
+| Row | Limit | Worst value | Where | Source |
+|---|---|---|---|---|
+| function_typ, frequency error 100 ns after enable | at most 1 MHz | 0.012 MHz | tt, tune 0.6 V | extracted core |
+| settle_frequency | at most 1 MHz | 0.036 MHz | tt, tune 0.1 V (9 runs) | extracted core |
+| settle_amplitude, share of final amplitude | at least 90% | 99.98% | tt, tune 1.1 V (9 runs) | extracted core |
+| coverage, band margin within one code | at least 0 MHz | 18.2 MHz | tt, 85 C | extracted core |
+| pushing, 60% to 100% tail | at most 6 MHz | 3.60 MHz | slow | extracted core |
+| pushing_mismatch, 10 samples | at most 6 MHz | 3.88 MHz | tt, sample 1 | extracted core |
+| swing, differential output peak | at least 400 mV | 542 mV | slow, -20 C | extracted core |
+| power | at most 5.8 mW | 5.21 mW | tt | extracted core |
+| idle_current, reference off | at most 2 uA | 0.50 uA | fast | extracted core |
+| quiet, output swing when disabled | at most 4 mV | 0.021 mV | fast | extracted core |
+| startup, small-signal loop gain | at least 2 | 2.69 | fast | extracted core |
+| monotonic (model) | no reversal | not built | pending | |
+| model_agreement | at most 1% | not built | pending | |
+| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -111.75 dBc/Hz, missed | tt | extracted core |
+| kvco_ratio (stretch, model) | at most 2 | not built | pending | |
 
 The project adds rows of its own:
 
-| Row | Limit | Worst value | Where |
-|---|---|---|---|
-| tuning_monotonic, reversals of the large-signal tuning curve from the transistor C-V | 0 | 0 | every corner at -20 and 85 C |
-| tap_drift, settled against held divider taps | at most 1 MHz | 0.38 MHz | tt |
-| pushing_taps_settled | at most 6 MHz | 3.12 MHz | slow |
-| ctap_reduction (stretch) | at least 2 | 0.047, missed | tt |
+| Row | Limit | Worst value | Where | Source |
+|---|---|---|---|---|
+| tuning_monotonic, reversals of the large-signal tuning curve from the transistor C-V | 0 | 0 | every corner at -20 and 85 C | varactor_pair schematic |
+| tap_drift, settled against held divider taps | at most 1 MHz | 0.31 MHz | tt | extracted core |
+| pushing_taps_settled | at most 6 MHz | 3.68 MHz | slow | extracted core |
+| device_stress, largest terminal voltage of a thin-oxide device | at most 1.65 V | 1.718 V gate-bulk of the cross-coupled pair, missed (pending) | fast, code 0, -20 C, tune 0.1 V | extracted core |
+| ctap_reduction (stretch) | at least 2 | 0.66, missed | tt | extracted core |
+| growth_error (stretch), error over 2 ns windows once past half of final amplitude | at most 1 MHz | 6.67 MHz, missed | slow, tune 1.1 V | extracted core |
+| settle_time (stretch), enable to the last 2 ns window more than 1 MHz from final | at most 80 ns | 16 ns | fast, tune 0.6 V | extracted core |
 
-The phase noise is an estimate: ngspice has no periodic noise analysis, so the noise bench takes the loaded tank's noise and Q from .noise and AC, assumes that the pair adds three times the tank's own noise, and adds the FM noise of the varactor bias nodes through the small-signal tuning gain, bounded by taking the four pairs as fully correlated. The ctap_reduction row compares the chosen 75 fF center-tap capacitor with 15 pF added; `doc/center_tap.rst` explains why the lower impedance does better in the whole circuit at tt and slow.
+The device_stress row reads node voltages at fast, 1.32 V, in the code that the calibration picks and in code 0 (every bank switch off), against the 1.65 V VGS maximum of sg13_lv devices in the SG13G2 Process Specification (sections 2.1 and 2.2). The largest gate-source, gate-drain and drain-source voltages are 1.628, 1.625 and 1.358 V; only the gate-bulk voltage of the cross-coupled pair, whose gate swings above vdd over the substrate, exceeds the rating.
 
-`doc/enable_tt.png` is the plot that `make enable` writes (`theta_tank/plot.py`, from the enable run at tt and tune 0.6 V, schematic): the tank voltage and the frequency error of each 10 ns window from 100 ns after enable.
+The core's own configuration, `signoff run signoff/core.toml` (kind analog), gives SIGNOFF PASS on this revision: zero DRC errors, an LVS match, and core_settle, the frequency error of the core 100 ns after enable with an ideal tail reference and ideal gate taps, at most 0.030 MHz (fast, tune 0.6 V) against 1 MHz on the extracted core at the three corners. Its note "decks with kit devices that are in no layout: core (24)" counts the 24 devices into which `layout/merge_fingers.py` merges Magic's 851 fingers.
+
+The phase noise is an estimate: ngspice has no periodic noise analysis, so the noise bench takes the loaded tank's noise and Q from .noise and AC, assumes that the pair adds three times the tank's own noise, and adds the FM noise of the varactor bias nodes through the small-signal tuning gain, bounded by taking the four pairs as fully correlated. The ctap_reduction row compares the chosen termination (1.6 kohm and 0.26 pF) with 15 pF added; `doc/center_tap.rst` explains the choice and why the lower impedance does better in the whole circuit.
+
+`doc/enable_tt.png` is the plot that `make enable` writes (`theta_tank/plot.py`, from the enable run at tt and tune 0.6 V): the tank amplitude and the frequency error of each 2 ns window from enable on.
+
+## Layout
+
+`doc/layout.rst` gives the floorplan, the matching and the wiring capacitance from the extraction. The core is 130 by 190.5 um (24765 um2). `make layout` draws it in batch Magic from `layout/*.tcl`, `make extract` extracts it through `signoff extract layout/extract.toml core` and merges each device's parallel fingers into one (`layout/merge_fingers.py`). GDS and extraction stay in `build/`.
+
+![core layout](doc/core_layout.png)
 
 ## Use
 
-The design tools come with the machine: ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that this project needs. Python packages are in `requirements.txt` (numpy, scipy, pytest, matplotlib); the Makefile installs them.
+The design tools come with the machine: ngspice, xschem, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, and `signoff`, the sign-off command that this project needs. Python packages are in `requirements.txt` (numpy, scipy, pytest, matplotlib); the Makefile installs them.
 
 | Command | What it does |
 |---|---|
 | `make enable` | Netlists the schematics and runs the main job, the enable transient at the typical corner at mid tune, printing its figures and writing `build/enable_tt.png` |
-| `make check` | The test command: pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout`, `make extract` | Draws the core in batch Magic and extracts it, printing the wiring capacitance of p, n, the center taps and the tail |
+| `make check` | The test command: builds the netlists, the layout and the extraction, runs pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make termination` | The center-tap sweep of R_ct and Cct behind the chosen termination (schematic, recorded in `doc/center_tap.rst`) |
+| `make crosscap` | The cross-coupled pair's large-signal capacitance against amplitude at the three corners (leaf schematic) |
+| `make band-pushing` | The pushing step at tune 0.1 and 1.1 V at the three corners on the extracted core (recorded in `doc/crossings.rst`) |
+| `make crossings` | The enable, pushing, coverage and idle benches at the crossings of the ranges on the extracted core (`records/crossings.toml`, recorded in `doc/crossings.rst`) |
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/pending`, which also names every part that is not built yet. CI (`.ci/run`) installs what it uses and runs `make check`.
 
@@ -96,7 +114,12 @@ Each bench is a plain ngspice deck in `benches/` on the whole circuit (`spice/th
 | noise | Leeson estimate of phase noise at 1 MHz, with the FM noise of the varactor bias nodes |
 | ctap | pushing with the chosen center-tap capacitor and with 15 pF added |
 | drift | settled frequency and pushing with the divider taps as drawn and held at their DC value |
-| cv | C-V of varactor_pair, and the large-signal tuning curve of the four pairs |
+| cv | C-V of varactor_pair, and the large-signal tuning curve of the four pairs (leaf schematic) |
+| stress | largest gate-source, gate-drain, drain-source and gate-bulk voltage of each thin-oxide device of the core and buffer, from node voltages |
+| crosscap | large-signal capacitance of the cross-coupled pair against amplitude (leaf schematic, not in CI, no row) |
+| core (in `signoff/core.toml`) | the core alone with the coil, the buffer as its load, an ideal tail reference, ideal gate taps and the fixture's tune and enable sources |
+
+Benches that name a net inside the core (ctap, noise, stress) use the extracted core's flat names (`xdut.xcore.xpair0_ct`), and ngspice stops on a missing one.
 
 ## CI time
 
@@ -104,6 +127,9 @@ The last two CI runs of this circuit took 14.0 and 14.8 minutes on 8 cores (96 a
 
 ## Planted faults
 
-| Fault | Patch | Caught by |
-|---|---|---|
-| Supply switch of the buffer bias driven by en in place of enb | `tests/faults/supply_switch_polarity.patch` | idle_current |
+Each fault is a patch that signoff applies to a copy of the project; the first lines of each say that it is a deliberate test bug.
+
+| Fault | Patch | Configuration | Caught by |
+|---|---|---|---|
+| Supply switch of the buffer bias driven by en in place of enb | `tests/faults/supply_switch_polarity.patch` | `signoff/theta_tank.toml` | idle_current |
+| Via3 of the g2 track to its varactor pair left off in the core layout | `tests/faults/gate_via_missing.patch` | `signoff/core.toml` | lvs |
