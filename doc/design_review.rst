@@ -252,8 +252,10 @@ simulating them in separate decks.
        has a case whose window straddles the pass (2 MHz, 4.5 MHz by the old
        rule).
    * - The growth error reaches 13 to 14 MHz at slow, 85 C and fast, -20 C.
-     - Recorded in ``doc/crossings.rst``; the growth_error row is a stretch
-       row and stays missed.
+     - The growth_error row is a stretch row and stays missed (6.67 MHz
+       worst over the three corners). The enable crossings that would record
+       it at slow, 85 C and fast, -20 C are not recorded yet (pending row
+       crossings).
    * - The termination sweep removed the core's layout key but not its
        extracted key, so its configuration named an extraction without a
        layout.
