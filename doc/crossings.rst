@@ -78,7 +78,79 @@ corner, at the corner's own temperature, in the calibrated code.
      - 2.7
 
 The passives crossed against the transistors leave the least coverage margin,
-2.7 MHz with ff transistors and wcs passives. The enable and idle benches at
-the crossings are not recorded yet: their first run passed the temperature and
-the tune in one sweep setting, which signoff refused ("at.temp takes
-numbers"), and the rerun with one setting each was not finished.
+2.7 MHz with ff transistors and wcs passives.
+
+The enable bench at mid tune and the idle bench with the reference off, at
+the same crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Error at 100 ns (MHz, at most 1)
+     - Amplitude share (%, at least 90)
+     - Swing (mV, at least 400)
+     - Power (mW)
+     - Growth error (MHz, stretch at most 1)
+     - Settle time (ns, stretch at most 80)
+     - Idle current (uA, at most 2)
+     - Quiet (mV, at most 4)
+   * - slow_hot
+     - 0.036
+     - 99.99
+     - 547
+     - 4.24
+     - 2.22, missed
+     - 14
+     - 0.096
+     - 0.018
+   * - fast_cold
+     - 0.023
+     - 99.99
+     - 624
+     - 6.29
+     - 1.65, missed
+     - 18
+     - 0.145
+     - 0.021
+   * - slow_high_supply
+     - 0.015
+     - 99.98
+     - 658
+     - 5.72
+     - 1.17, missed
+     - 12
+     - 0.085
+     - 0.019
+   * - fast_low_supply
+     - 0.015
+     - 99.99
+     - 530
+     - 4.73
+     - 4.42, missed
+     - 12
+     - 0.423
+     - 0.021
+   * - ss_passives_bcs
+     - 0.036
+     - 99.99
+     - 471
+     - 4.16
+     - 1.68, missed
+     - 18
+     - 0.116
+     - 0.022
+   * - ff_passives_wcs
+     - 0.019
+     - 99.99
+     - 661
+     - 6.37
+     - 1.57, missed
+     - 12
+     - 0.423
+     - 0.017
+
+The power row (at most 5.8 mW) holds at the typical corner only. At 1.32 V
+with ff transistors the enabled power is 6.29 and 6.37 mW, above that figure.
+The growth error misses its 1 MHz stretch limit at every crossing, as it does
+at the three corners.
