@@ -38,7 +38,7 @@ The design and its derivations are in `doc/`: `center_tap.rst` (varactors, divid
 
 ## Results
 
-The core (four varactor_pair, capacitor_bank and cross_pair) is drawn and extracted; gate_divider, bias and buffer are schematics. Every whole-circuit figure below comes from the extracted core in the run of `signoff run signoff/theta_tank.toml` on this revision (verdict SIGNOFF FAIL, all of whose failed rows stand in `signoff/pending`; see below). The cv bench and the rows built on it simulate the varactor_pair schematic alone. Each figure is the worst value over the row's corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with -20 and 85 C where the row names them. signoff's status column reads "on the schematic" for every row, because three of the four listed cells have no layout; the cells file of each run holds the extracted core ("core, extracted by the project").
+The core (four varactor_pair, capacitor_bank and cross_pair) is drawn and extracted; gate_divider, bias and buffer are schematics. Every whole-circuit figure below comes from the extracted core in the run of `signoff run signoff/theta_tank.toml` on this revision (verdict SIGNOFF OPEN: every failed row stands in `signoff/pending`). The cv bench and the rows built on it simulate the varactor_pair schematic alone. Each figure is the worst value over the row's corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with -20 and 85 C where the row names them. signoff's status column reads "on the schematic" for every row, because three of the four listed cells have no layout; the cells file of each run holds the extracted core ("core, extracted by the project").
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
@@ -123,7 +123,7 @@ Benches that name a net inside the core (ctap, noise, stress) use the extracted 
 
 ## CI time
 
-The last two CI runs of this circuit took 14.0 and 14.8 minutes on 8 cores (96 and 102 CPU minutes), including pytest, 52 bench runs (coverage, ctap and drift each run two transients) and the planted fault. The longest single run took 4.0 and 4.1 minutes (ctap at the slow corner, drift at tt).
+The clean-clone CI run of this revision (`.ci/run` with an empty HOME) took 16.6 minutes on 8 cores (110 CPU minutes), including the netlists, the layout and its extraction, 160 pytest tests, `signoff run signoff/core.toml` (3 minutes, with its layout fault) and `signoff run signoff/theta_tank.toml` (14 minutes of benches on the extracted core, with its circuit fault). The make targets of the crossings ran beside it on the same cores.
 
 ## Planted faults
 
