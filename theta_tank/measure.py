@@ -201,22 +201,26 @@ def growth_windows(t_enable):
 
 
 def growth_track(time, signal, t_enable):
-    """Frequency and amplitude of each growth window.
+    """Frequency, mean amplitude and smallest cycle amplitude of each growth window.
 
     A window with fewer than two rising crossings has no frequency (nan) and
-    no amplitude (0). Returns the window ends, frequencies and amplitudes.
+    no amplitude (0). Returns the window ends, frequencies, amplitudes and
+    smallest cycle amplitudes.
     """
-    ends, frequencies, amplitudes = [], [], []
+    ends, frequencies, amplitudes, smallest = [], [], [], []
     for start, stop in growth_windows(t_enable):
         crossings = tone_crossings(time, signal, start, stop, required=False)
         ends.append(stop)
         if crossings.size == 0:
             frequencies.append(np.nan)
             amplitudes.append(0.0)
+            smallest.append(0.0)
             continue
         frequencies.append((crossings.size - 1) / (crossings[-1] - crossings[0]))
-        amplitudes.append(amplitude(time, signal, start, stop))
-    return np.array(ends), np.array(frequencies), np.array(amplitudes)
+        cycles = cycle_amplitudes(time, signal, start, stop)
+        amplitudes.append(cycles.mean())
+        smallest.append(cycles.min())
+    return np.array(ends), np.array(frequencies), np.array(amplitudes), np.array(smallest)
 
 
 def settle_time(time, signal, t_enable):
@@ -226,7 +230,7 @@ def settle_time(time, signal, t_enable):
     every window is within 1 MHz.
     """
     final = frequency(time, signal, *final_window(t_enable))
-    ends, frequencies, _ = growth_track(time, signal, t_enable)
+    ends, frequencies, _, _ = growth_track(time, signal, t_enable)
     outside = ~(np.abs(frequencies - final) <= SETTLE_BAND)
     if not outside.any():
         return 0.0
@@ -243,10 +247,7 @@ def growth_error(time, signal, t_enable):
     start, stop = final_window(t_enable)
     final = frequency(time, signal, start, stop)
     final_amplitude = amplitude(time, signal, start, stop)
-    _, frequencies, _ = growth_track(time, signal, t_enable)
-    smallest = np.array([
-        cycle_amplitudes(time, signal, *span).min() if np.isfinite(frequency_) else 0.0
-        for span, frequency_ in zip(growth_windows(t_enable), frequencies)])
+    _, frequencies, _, smallest = growth_track(time, signal, t_enable)
     grown = np.flatnonzero(smallest >= GROWTH_SHARE * final_amplitude)
     if grown.size == 0:
         raise MeasurementError(

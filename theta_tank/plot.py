@@ -32,7 +32,7 @@ def traces(path):
     time, tank = wave["time"], wave["tank"]
     t_enable = enable_time(time, wave["en"])
     final = frequency(time, tank, *final_window(t_enable))
-    ends, frequencies, amplitudes = growth_track(time, tank, t_enable)
+    ends, frequencies, amplitudes, _ = growth_track(time, tank, t_enable)
     return {
         "time_ns": (time - t_enable) * 1e9,
         "tank_v": tank,
