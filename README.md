@@ -123,7 +123,7 @@ Benches that name a net inside the core (ctap, noise, stress) use the extracted 
 
 ## CI time
 
-The clean-clone CI run of this revision (`.ci/run` with an empty HOME) took 16.6 minutes on 8 cores (110 CPU minutes), including the netlists, the layout and its extraction, 160 pytest tests, `signoff run signoff/core.toml` (3 minutes, with its layout fault) and `signoff run signoff/theta_tank.toml` (14 minutes of benches on the extracted core, with its circuit fault). The make targets of the crossings ran beside it on the same cores.
+Clean-clone CI runs of this circuit (`.ci/run` with an empty HOME) took 16.6 and 18.5 minutes on 8 cores (110 CPU minutes in the first), including the netlists, the layout and its extraction, 160 pytest tests, `signoff run signoff/core.toml` (3 minutes, with its layout fault) and `signoff run signoff/theta_tank.toml` (14 minutes of benches on the extracted core, with its circuit fault). The make targets of the crossings ran beside it on the same cores.
 
 ## Planted faults
 
