@@ -8,10 +8,11 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_LEAVES := varactor_pair capacitor_bank cross_pair
 GENERATED := build/core/core.spice build/core/loads.spice $(CORE_LEAVES:%=build/core/%.spice)
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all netlists layout extract python enable termination crosscap crossings band-pushing test check clean
+.PHONY: all netlists layout extract model python enable termination crosscap crossings band-pushing test check clean
 
-all: netlists layout extract
+all: netlists layout extract model
 
 netlists: $(NETLISTS) $(GENERATED)
 
@@ -27,6 +28,13 @@ build/core/loads.spice: build/xschem/bias.spice build/xschem/buffer.spice theta_
 build/core/%.spice: build/xschem/%.spice theta_tank/netlist.py
 	@mkdir -p build/core
 	$(PYTHON) -m theta_tank.netlist $@ $<
+
+# the Verilog-A model, one module a block
+model: $(MODELS)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@ >build/model/$*.log 2>&1 || { cat build/model/$*.log >&2; exit 1; }
 
 # the core drawn in batch Magic, then EXTBlock added to its rppd
 layout: build/layout/core.gds
@@ -80,7 +88,7 @@ crossings: netlists layout extract python
 test: python
 	$(PYTHON) -m pytest -q
 
-check: netlists layout extract test
+check: netlists layout extract model test
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending

@@ -1,0 +1,324 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from theta_tank.centertap import CVError, read_cv
+from theta_tank.fit import FitError, charge_series, fit_steering, read_table
+from theta_tank.measure import frequency, tone_crossings
+from theta_tank.waveform import MeasurementError, format_figure, read_waveform, signoff_dir
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+LEAVES = [ROOT / "build" / "core" / f"{cell}.spice" for cell in ("varactor_pair", "cross_pair")]
+PAIRS = 4
+CODES = 4
+
+# the extracted core is flat, so the pairs' center taps appear as nets of the core itself
+EXTRACTED_NETS = [f"xpair{index}_ct" for index in range(PAIRS)]
+LEAF_CELLS = ("varactor_pair", "capacitor_bank", "cross_pair")
+
+# measurement
+AC_FREQUENCY = 2.44e9
+BAND = (2.400e9, 2.4835e9)
+REFERENCE_STOP = 45e-9
+SETTLED = (35e-9, 44.9e-9)
+SWEEP_HOLD = 20e-9
+SWEEP_RAMP = 1.0e-6
+SWEEP_STEP = 5e-12
+TUNE_RANGE = (0.1, 1.1)
+SWEEP_WINDOW = 4e-9
+# A backward move of the tuning curve smaller than this is taken as measurement noise;
+# it is five times finer than the 1 MHz reversal that the sweep must see.
+REVERSAL_THRESHOLD = 0.2e6
+GAIN_SPAN = 0.02
+
+
+class ModelError(RuntimeError):
+    """A block run, a fit or the model run that failed."""
+
+
+# netlists
+
+def extracted_core(netlist):
+    """Fail unless the core in the netlist is the flat extracted one."""
+    text = Path(netlist).read_text()
+    match = re.search(r"(?ims)^\.subckt\s+core\s.*?^\.ends", text)
+    if not match:
+        raise ModelError(f"{netlist}: no core subcircuit")
+    body = match.group(0)
+    nested = [cell for cell in LEAF_CELLS if re.search(rf"(?im)^x\S*\s.*\s{cell}(\s|$)", body)]
+    if nested:
+        raise ModelError(f"{netlist}: the core instantiates {', '.join(nested)}, so it is not the extracted core")
+    missing = [net for net in EXTRACTED_NETS if not re.search(rf"\b{net}\b", body)]
+    if missing:
+        raise ModelError(f"{netlist}: the core lacks the extracted nets {', '.join(missing)}")
+
+
+def pair_passives(path):
+    """Coupling capacitors, center-tap capacitor, gate and center-tap resistors of varactor_pair.
+
+    Returns SPICE lines that drive a copy of each group alone, and the ngspice lines that
+    measure them.
+    """
+    roles = {"cc": ("cap_cmim", {"gp", "p"}), "cct": ("cap_cmim", {"ct", "vss"}),
+             "rg": ("rppd", {"gate", "gp"}), "rct": ("rppd", {"tune", "ct"})}
+    found = {role: [] for role in roles}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0].lower().startswith("x"):
+            continue
+        for role, (device, nodes) in roles.items():
+            if device in fields and set(fields[1:3]) == nodes:
+                found[role].append(" ".join(field for field in fields[fields.index(device):]))
+    empty = [role for role, devices in found.items() if not devices]
+    if empty:
+        raise ModelError(f"{path}: no {', '.join(empty)} device in varactor_pair")
+    if len(found["rg"]) != 1 or len(found["rct"]) != 1 or len(found["cct"]) != 1:
+        raise ModelError(f"{path}: expected one gate resistor, one center-tap resistor and one center-tap capacitor per side")
+
+    lines, measures = [], []
+    for role, devices in found.items():
+        lines.append(f"v{role} {role}a 0 dc 0.1 ac 1")
+        for index, device in enumerate(devices):
+            tail = " 0" if device.startswith("rppd") else ""
+            lines.append(f"x{role}{index} {role}a 0{tail} {device}")
+        if role.startswith("c"):
+            measures.append(f"let {role} = imag(-i(v{role})) / (2 * pi * 2.4e9)")
+        else:
+            measures.append(f"let {role} = 1 / real(-i(v{role}))")
+        measures.append(f'echo "passive {role} $&{role}"')
+    return "\n".join(lines), "\n".join(measures)
+
+
+# runs
+
+def write_deck(name, directory, **values):
+    template = Template((DECKS / f"{name}.sp").read_text())
+    deck = directory / f"{name}.sp"
+    deck.write_text(template.safe_substitute(root=ROOT, **{key: str(value) for key, value in values.items()}))
+    return deck
+
+
+def start(deck):
+    log = deck.with_suffix(".log")
+    handle = open(log, "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
+                               stderr=subprocess.STDOUT)
+    return process, handle, log
+
+
+def finish(run):
+    process, handle, log = run
+    status = process.wait()
+    handle.close()
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines()
+              if re.match(r"\s*(error|fatal)", line, re.I) or "simulation(s) aborted" in line
+              or "timestep too small" in line]
+    if status != 0 or errors:
+        detail = errors[0].strip() if errors else f"exit status {status}"
+        raise ModelError(f"{log}: {detail}")
+    return text
+
+
+def simulate(deck):
+    return finish(start(deck))
+
+
+def echoed(text, pattern, log):
+    """Numbers of every log line that matches pattern; the line must be there."""
+    matches = re.findall(pattern, text, re.M)
+    if not matches:
+        raise ModelError(f"{log}: no line matching {pattern!r}")
+    return matches
+
+
+# model
+
+def parameters_file(directory, passives, charge, steering, capacitance):
+    low, high = charge.end_capacitances()
+    terms = " ".join(f"q{index}={value:.12e}" for index, value in enumerate(charge.coefficients))
+    bank = " ".join(f"ccode{code}={c:.9e} gcode{code}={max(g, 0.0):.9e}" for code, (c, g) in enumerate(capacitance))
+    path = directory / "parameters.spice"
+    path.write_text(
+        "* generated by theta_tank/model.py from this corner's block runs\n"
+        f".model varactor_pair varactor_pair_model cc={passives['cc']:.9e} rg={passives['rg']:.9e} "
+        f"rct={passives['rct']:.9e} cct={passives['cct']:.9e} vcenter={charge.center:.9e} vscale={charge.scale:.9e} "
+        f"clow={low:.9e} chigh={high:.9e} {terms}\n"
+        f".model cross_pair cross_pair_model itail={steering.itail:.9e} vsteer={steering.vsteer:.9e} "
+        "\n"
+        f".model capacitor_bank capacitor_bank_model {bank}\n")
+    return path
+
+
+def curve_of(path):
+    """Tuning curve of one code from a slow tune ramp: tune and frequency in windows."""
+    wave = read_waveform(path, ["tank", "tune"])
+    time, tank, tune = wave["time"], wave["tank"], wave["tune"]
+    crossings = tone_crossings(time, tank, SWEEP_HOLD * 0.75, time[-1])
+    edges = np.arange(SWEEP_HOLD, time[-1] - SWEEP_WINDOW, SWEEP_WINDOW / 2)
+    tunes, frequencies = [], []
+    for left in edges:
+        inside = crossings[(crossings >= left) & (crossings <= left + SWEEP_WINDOW)]
+        if inside.size < 3:
+            raise ModelError(f"{path}: the oscillation stops near {left * 1e9:.0f} ns")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+        tunes.append(np.interp(0.5 * (inside[0] + inside[-1]), time, tune))
+    return np.array(tunes), np.array(frequencies)
+
+
+def reversals(frequencies, threshold=REVERSAL_THRESHOLD):
+    """Sign reversals of the tuning gain, ignoring backward moves below threshold."""
+    count = 0
+    direction = 0
+    extreme = frequencies[0]
+    for value in frequencies[1:]:
+        if direction == 0:
+            if abs(value - extreme) > threshold:
+                direction = 1 if value > extreme else -1
+                extreme = value
+        elif direction * (value - extreme) >= 0:
+            extreme = value
+        elif direction * (extreme - value) > threshold:
+            count += 1
+            direction = -direction
+            extreme = value
+    return count
+
+
+def gain_ratio(tunes, frequencies, band=BAND, span=GAIN_SPAN):
+    """Largest over smallest tuning gain where the curve lies in the band, and the gains."""
+    inside = (frequencies >= band[0]) & (frequencies <= band[1])
+    if inside.sum() < 3 or frequencies.min() > band[0] or frequencies.max() < band[1]:
+        return None, None
+    gains = []
+    for tune in tunes[inside]:
+        near = np.abs(tunes - tune) <= span / 2
+        gains.append(abs(np.polyfit(tunes[near], frequencies[near], 1)[0]))
+    gains = np.array(gains)
+    return gains.max() / gains.min(), gains
+
+
+def run(directory):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not (header and netlist and vdd):
+        raise ModelError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
+    vdd = float(vdd)
+    extracted_core(netlist)
+    for leaf in LEAVES:
+        if not leaf.is_file():
+            raise ModelError(f"{leaf}: leaf netlist missing (make netlists)")
+    leaves = directory / "leaves.spice"
+    leaves.write_text("".join(leaf.read_text() for leaf in LEAVES))
+    passive_lines, passive_measures = pair_passives(LEAVES[0])
+    common = dict(header=header, netlist=netlist, vdd=vdd, frequency=AC_FREQUENCY)
+
+    # reference beside the block runs
+    reference = start(write_deck("reference", directory, stop=REFERENCE_STOP, **common))
+    try:
+        blocks = simulate(write_deck("blocks", directory, leaves=leaves, passives=passive_lines,
+                                     measures=passive_measures, **common))
+        core = simulate(write_deck("capacitance", directory, **common))
+    except BaseException:
+        reference[0].kill()
+        reference[0].wait()
+        reference[1].close()
+        raise
+    reference_log = finish(reference)
+
+    # block figures
+    number = r"([-+0-9.eE]+)"
+    op = echoed(blocks, rf"^op vdd {number} g0 {number} g1 {number} g2 {number} g3 {number} tail {number}", "blocks")[0]
+    taps = [float(value) for value in op[1:5]]
+    tail = float(op[5])
+    passives = {role: float(echoed(blocks, rf"^passive {role} {number}", "blocks")[0]) for role in ("cc", "rg", "rct", "cct")}
+    codes = echoed(core, rf"^code (\d) c {number} g {number}", "capacitance")
+    if sorted(int(code) for code, _, _ in codes) != list(range(CODES)):
+        raise ModelError("capacitance: not every coarse code was measured")
+    core_capacitance = [(float(c), float(g)) for _, c, g in sorted(codes)]
+    chosen = int(echoed(reference_log, r"^code = (\d)", "reference")[0])
+
+    # fits
+    try:
+        v, c, _ = read_cv(directory / "cv.dat", capacitance="cvar")
+    except CVError as error:
+        raise FitError(str(error)) from None
+    charge = charge_series(v, c)
+    gm_v, gm_i = read_table(directory / "gm_100.dat", ["v-sweep", "current"], 21)
+    steering = fit_steering(gm_v, gm_i)
+    steering_60 = fit_steering(*read_table(directory / "gm_60.dat", ["v-sweep", "current"], 21))
+
+    # fixed capacitance: the core's less the model's pairs at the same bias
+    placeholder = [(1e-12, 0.0)] * CODES
+    parameters = parameters_file(directory, passives, charge, steering, placeholder)
+    pairs = simulate(write_deck("pairs", directory, parameters=parameters, vdd=vdd, frequency=AC_FREQUENCY,
+                                **{f"g{index}": tap for index, tap in enumerate(taps)}))
+    pair_c, pair_g = (float(value) for value in echoed(pairs, rf"^pairs c {number} g {number}", "pairs")[0])
+    fixed = [(c - pair_c, g - pair_g) for c, g in core_capacitance]
+    if min(c for c, _ in fixed) <= 0:
+        raise ModelError("the model's pairs hold more capacitance than the extracted core")
+    parameters = parameters_file(directory, passives, charge, steering, fixed)
+
+    # model runs
+    sweep_end = SWEEP_HOLD + SWEEP_RAMP
+    simulate(write_deck("tank", directory, parameters=parameters, vdd=vdd, code=chosen, stop=REFERENCE_STOP,
+                        hold=SWEEP_HOLD, ramp_end=sweep_end, step=SWEEP_STEP,
+                        **{f"g{index}": tap for index, tap in enumerate(taps)}))
+    model_wave = read_waveform(directory / "settled.dat", ["tank"])
+    reference_wave = read_waveform(directory / "reference.dat", ["tank"])
+    f_model = frequency(model_wave["time"], model_wave["tank"], *SETTLED)
+    f_reference = frequency(reference_wave["time"], reference_wave["tank"], *SETTLED)
+
+    curves = [curve_of(directory / f"sweep_{code}.dat") for code in range(CODES)]
+    with open(directory / "sweep.csv", "w") as handle:
+        handle.write("code,tune_v,frequency_hz\n")
+        for code, (tunes, frequencies) in enumerate(curves):
+            for tune, value in zip(tunes, frequencies):
+                handle.write(f"{code},{tune:.5f},{value:.1f}\n")
+    count = sum(reversals(frequencies) for _, frequencies in curves)
+    ratios = [gain_ratio(*curve)[0] for curve in curves]
+    covering = [code for code, ratio in enumerate(ratios) if ratio is not None]
+    if not covering:
+        raise ModelError("no coarse code of the model covers 2.400 to 2.4835 GHz")
+    code = chosen if chosen in covering else covering[0]
+
+    return {
+        "model.f_error_pct": abs(f_model / f_reference - 1) * 100,
+        "model.f_model_ghz": f_model * 1e-9,
+        "model.f_reference_ghz": f_reference * 1e-9,
+        "model.code": chosen,
+        "model.reversals": count,
+        "model.kvco_ratio": ratios[code],
+        "model.charge_degree": charge.degree,
+        "model.charge_residual_ff": charge.residual_max * 1e15,
+        "model.charge_residual_rms_ff": charge.residual_rms * 1e15,
+        "model.itail_ma": steering.itail * 1e3,
+        "model.vsteer_v": steering.vsteer,
+        "model.itail_60_ma": steering_60.itail * 1e3,
+        "model.gm_residual_ua": steering.residual_max * 1e6,
+        "model.tail_ma": tail * 1e3,
+        "model.core_c_ff": core_capacitance[chosen][0] * 1e15,
+        "model.pairs_c_ff": pair_c * 1e15,
+        "model.fixed_c_ff": fixed[chosen][0] * 1e15,
+    }
+
+
+def main():
+    try:
+        figures = run(signoff_dir())
+        lines = [format_figure(name.split(".", 1)[1], value) for name, value in figures.items()]
+    except (ModelError, FitError, MeasurementError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()
