@@ -97,6 +97,7 @@ The design tools come with the machine: ngspice, xschem, Magic, the IHP SG13G2 k
 | `make crosscap` | The cross-coupled pair's large-signal capacitance against amplitude at the three corners (leaf schematic) |
 | `make band-pushing` | The pushing step at tune 0.1 and 1.1 V at the three corners on the extracted core (recorded in `doc/crossings.rst`) |
 | `make crossings` | The enable, pushing, coverage and idle benches at the crossings of the ranges on the extracted core (`records/crossings.toml`, recorded in `doc/crossings.rst`) |
+| `python3 -m theta_tank.budget [VALUES SWEEPS CONDITIONS] [--rst FILE]` | The error budget of the frequency within a burst: the corner, temperature, supply, amplitude and mismatch terms, their worst-case sum and root-sum-square against 1 MHz, from signoff's `build/signoff/theta_tank/spec/values.csv`, the model's `doc/sweeps.csv` and the conditions in `doc/conditions.toml` |
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/pending`, which also names every part that is not built yet. CI (`.ci/run`) installs what it uses and runs `make check`.
 
