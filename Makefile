@@ -10,7 +10,7 @@ GENERATED := build/core/core.spice build/core/loads.spice $(CORE_LEAVES:%=build/
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all netlists layout extract model python enable termination crosscap crossings band-pushing test check clean
+.PHONY: all netlists layout extract model sweeps budget python enable termination crosscap crossings band-pushing test check clean
 
 all: netlists layout extract model
 
@@ -84,6 +84,14 @@ band-pushing: netlists layout extract python
 
 crossings: netlists layout extract python
 	$(PYTHON) -m theta_tank.crossings
+
+# the model's tuning curve of every code at -20, 27 and 85 C at the three corners, recorded in doc/
+sweeps: netlists layout extract model python
+	$(PYTHON) -m theta_tank.sweeps
+
+# the error budget from the last signoff run and the recorded sweeps
+budget: python
+	$(PYTHON) -m theta_tank.budget build/signoff/theta_tank/spec/values.csv doc/sweeps.csv doc/conditions.toml --rst doc/budget_table.rst
 
 test: python
 	$(PYTHON) -m pytest -q

@@ -86,3 +86,18 @@ script's first pin lookup after placing a block found nothing until the box
 was reset with ``box 0 0 0 0``. The block scripts and the core script also
 share one Tcl interpreter, so a global of one script overwrote another's of the
 same name. Each script's globals now carry its block's name.
+
+Active pair capacitance in the model
+------------------------------------
+
+The first model added to the cross-coupled pair the difference between its
+small-signal differential capacitance with the tail on and with it off, 29 fF
+at tt from an AC run of the cross_pair schematic at zero differential voltage.
+The model then ran 0.97% low against the extracted core at tt (2.4551 against
+2.4792 GHz), at the edge of the 1% row. At the operating swing the pair's
+large-signal capacitance is close to its off value (the crosscap bench at tt
+gives 199 fF at 0.6 V peak, against 205 fF with the tail off in the model's
+block run), so the small-signal difference counted a capacitance that the
+swing removes. The cross-coupled pair of the model is now the tanh conductance
+alone, and its off capacitance stays in the fixed capacitance. In the same run
+the model read 2.4728 GHz, 0.26% low.

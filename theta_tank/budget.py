@@ -38,8 +38,11 @@ def read_table(path, header, optional=()):
     if not path.is_file():
         raise BudgetError(f"{path}: no such file")
     with open(path, newline="") as stream:
+        # a generated table may open with comment lines that name its generator
         reader = csv.reader(stream)
         first = next(reader, [])
+        while first and first[0].startswith("#"):
+            first = next(reader, [])
         if [field.strip() for field in first] != header:
             raise BudgetError(f"{path}, line 1: header is {','.join(first)!r}, expected {','.join(header)!r}")
         lines = []

@@ -283,6 +283,7 @@ def run(directory):
             for tune, value in zip(tunes, frequencies):
                 handle.write(f"{code},{tune:.5f},{value:.1f}\n")
     count = sum(reversals(frequencies) for _, frequencies in curves)
+    margins = [min(frequencies.max() - BAND[1], BAND[0] - frequencies.min()) for _, frequencies in curves]
     ratios = [gain_ratio(*curve)[0] for curve in curves]
     covering = [code for code, ratio in enumerate(ratios) if ratio is not None]
     if not covering:
@@ -296,6 +297,7 @@ def run(directory):
         "model.code": chosen,
         "model.reversals": count,
         "model.kvco_ratio": ratios[code],
+        "model.coverage_mhz": max(margins) * 1e-6,
         "model.charge_degree": charge.degree,
         "model.charge_residual_ff": charge.residual_max * 1e15,
         "model.charge_residual_rms_ff": charge.residual_rms * 1e15,
