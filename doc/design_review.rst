@@ -201,13 +201,24 @@ and the model was reviewed against the specification and the lock (P1 to P5).
    * - P3
      - The model's fixed capacitance could count the varactors twice.
      - serious
-     - Not yet built (the model).
-     - Pending row model.
+     - The model bench runs the extracted core in AC with its tail gate on
+       vss at tune 0.6 V and each code, and the model's four pairs at the same
+       bias, and gives the bank the difference. It prints core_c_ff,
+       pairs_c_ff and fixed_c_ff. Its reference takes the core from
+       ``$SIGNOFF_NETLIST`` alone and stops unless the core is the flat
+       extracted one.
+     - model_agreement at every corner (0.04 to 0.45% in ``make sweeps``);
+       pytest of the extraction check.
    * - P4
      - A model fault may not be caught.
      - serious
-     - Not yet built (the model's fault).
-     - Pending row fault_model.
+     - A slip in a leaf of the core never reaches a model figure, because
+       signoff stops on an extracted core that no longer matches the core's
+       schematic. The fault is a decimal slip in the top resistor of
+       gate_divider, which moves the model's gate biases. Run once before it
+       landed, it gave 4 reversals at tt and slow and 0 at fast, against 0
+       (``doc/model.rst``).
+     - The [[fault]] entry on the monotonic row.
    * - P5
      - The added benches and the core configuration exceed the 30 minute CI
        aim.
