@@ -52,7 +52,7 @@ def test_terms():
     assert list(terms) == list(EXPECTED)
     for name, mhz in EXPECTED.items():
         assert terms[name].mhz == pytest.approx(mhz, rel=1e-9), name
-    assert terms["corner"].source == "extracted"
+    assert terms["corner"].source == "extracted core"
     assert terms["temperature"].source == "model"
     assert "fast code 1, -20 to 27 C" in terms["temperature"].basis
     assert growth.value == 6.0 and growth.where == "slow vtune=1.1"

@@ -12,7 +12,9 @@ CORNERS = ("tt", "slow", "fast")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SWEEPS_HEADER = ["corner", "temp_c", "code", "tune_v", "frequency_hz"]
 CONDITIONS = ("supply_step_v", "temperature_change_c", "tail_change_pct", "band_center_hz")
-NETLISTS = {"schematic": "schematic", "layout": "extracted", "configured": "configured"}
+# signoff marks a row schematic when any listed cell is; the models configuration
+# simulates the drawn core extracted, with gate_divider, bias and buffer as schematics
+NETLISTS = {"schematic": "extracted core", "layout": "extracted core", "configured": "configured"}
 
 # the specification's main figure
 LIMIT_MHZ = 1.0
