@@ -58,6 +58,8 @@ let tap2 = v(xdut.g2)
 let tap3 = v(xdut.g3)
 set wr_singlescale
 set wr_vecnames
+* ten digits would print two steps less than 0.01 ps apart at 700 us as one time
+set numdgt=12
 wrdata supply.dat tank en vddpin tap1 tap2 tap3
 .endc
 .end
