@@ -8,7 +8,7 @@ cap_cmim Cc, the other (gn) to n. Both gate nodes are biased from the gate
 port through rppd R_g, ct is fed from the tune pin through rppd R_ct, and a
 cap_cmim Cct loads ct to vss. The gate_divider cell sets the four gate
 biases from vdd with an always-on rhigh string and holds each tap with a
-MOS capacitor.
+MOS capacitor and a cap_cmim to vss.
 
 Higher tune pulls ct above the gate, inverts the varactor and raises the
 capacitance, so the frequency falls. Each pair's gate sits at its own tap,
@@ -80,19 +80,25 @@ Sizes
      - rsil 2 um x 0.5 um, about 6 ohm
      - g0 is vss, and the strap keeps it a separate port
    * - Tap capacitors M1 to M3
-     - sg13_hv_pmos, w = 1200 um, l = 4 um, ng = 120, gate on the tap, source, drain and well on vdd
-     - 16.2 to 21 pF in inversion, so a pair's start-up charge moves its tap by about 1 mV
+     - sg13_hv_pmos, w = 1250 um, l = 4 um, ng = 125, gate on the tap, source, drain and well on vss
+     - 8.9 to 10.5 pF in depletion. On vss, so that a fast supply step does not reach the taps (``doc/supply.rst``)
+   * - Tap capacitors C5 to C7
+     - cap_cmim 72 um x 72 um, to be drawn over M1 to M3
+     - 7.0 to 8.6 pF, so that each tap holds 16.4 to 18.3 pF and a pair's start-up charge moves it by about 1 mV
    * - Tap wire loads
      - 20 fF on g0 to g3
      - Routing to the core
 
-The tap capacitors are thick-oxide devices. A thin-oxide sg13_lv_pmos from
-tap to vdd leaks 55 to 270 pA/um2 at fast, 85 C with 0.8 to 1.3 V across it,
-about 0.7 uA for 16 pF on each of the three taps, far above the 0.2 uA
+The MOS tap capacitors are thick-oxide devices. A thin-oxide sg13_lv_pmos
+from tap to vdd leaks 55 to 270 pA/um2 at fast, 85 C with 0.8 to 1.3 V across
+it, about 0.7 uA for 16 pF on each of the three taps, far above the 0.2 uA
 budget, and each nA moves g3 by 2 mV. An sg13_lv_nmos from tap to vss leaks
 less but falls below 1.6 fF/um2 in depletion at the lowest tap at the slow
-corner. The kit's sg13_hv_pmos model has no gate current, and it gives 3.4 to
-4.6 fF/um2 at these biases (slow, g3 lowest).
+corner. The kit's sg13_hv_pmos model has no gate current. With its gate on
+the tap and source, drain and well on vss it is in depletion and gives 1.8 to
+2.1 fF/um2 at these biases, so the cap_cmim above it supplies the rest of each
+tap's capacitance. The capacitors were first placed between tap and vdd, which
+let a supply step through to every varactor gate (``doc/supply.rst``).
 
 Varactor C-V
 ------------
@@ -517,15 +523,15 @@ Gate divider
      - 13.2
      - code, over tune at 0.46 V peak
    * - Tap capacitance g1, g2, g3 (pF)
-     - 20.7, 20.2, 19.6
-     - 19.4, 18.2, 16.2
-     - 21.7, 21.4, 21.1
-     - AC of the tap capacitor
+     - 16.9, 17.4, 17.9
+     - 17.5, 17.9, 18.3
+     - 16.4, 16.9, 17.5
+     - AC of gate_divider at each tap, 10 MHz
    * - Largest tap move at start-up (mV)
      - 0.66
      - 0.65
      -
-     - transient, tune 0.6 V
+     - transient, tune 0.6 V, with the former 16.2 to 21.7 pF from tap to vdd
    * - Tap shift from varactor gate leakage (mV)
      - up to +15.9
      -
