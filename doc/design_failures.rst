@@ -86,3 +86,19 @@ script's first pin lookup after placing a block found nothing until the box
 was reset with ``box 0 0 0 0``. The block scripts and the core script also
 share one Tcl interpreter, so a global of one script overwrote another's of the
 same name. Each script's globals now carry its block's name.
+
+Supply pushing through the divider taps
+---------------------------------------
+
+The tap capacitors of gate_divider sat between each tap and vdd
+(sg13_hv_pmos in inversion with source, drain and well on vdd), so every tap,
+and with it every varactor gate, followed a fast supply step in full while
+the center taps stayed at the tune voltage. On the extracted core the supply
+bench gave 182 to 239 MHz/V for a 20 mV step during the burst, against the
+50 MHz/V of its stretch row, and the taps then took about 80 us to return to
+their share of the step. The tap capacitors now sit between each tap and vss:
+an sg13_hv_pmos with its gate on the tap and source, drain and well on vss,
+in depletion at the taps' 0.04 to 0.32 V, and a cap_cmim of 72 um square to
+be drawn over it, 16.4 to 18.3 pF per tap. The same bench then gives 29 to
+46 MHz/V just after the step and an unchanged 33 to 37 MHz/V once the taps
+have settled (``doc/supply.rst``).

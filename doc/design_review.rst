@@ -172,8 +172,10 @@ and the model was reviewed against the specification and the lock (P1 to P5).
    * - R13
      - Supply pushing of about 300 MHz/V through the divider taps.
      - serious
-     - Not yet built: a supply bench and a divider that holds its taps.
-     - Pending row supply_pushing.
+     - The tap capacitors sit between each tap and vss, so a fast supply
+       step does not reach the varactor gates (``doc/supply.rst``).
+     - Stretch rows supply_step and supply_settled (50 MHz/V) on the supply
+       bench at every corner; pytest on a run with a known answer.
    * - R14
      - The specification's own rule script would repeat a check of signoff,
        whose drc runs the kit's deck with LU.b and the wide-line rules.

@@ -22,7 +22,7 @@ An NMOS cross-coupled sg13_lv pair with an NMOS tail mirror drives the tank, whi
                            enable, pull-downs)
 ```
 
-The design and its derivations are in `doc/`: `center_tap.rst` (varactors, divider and the cancellation condition), `leaf_cells.rst` (pair, bank, bias and buffer), `design_review.rst` (faults found in the plan and what covers them) and `design_failures.rst` (failures met during the design, with cause and fix).
+The design and its derivations are in `doc/`: `center_tap.rst` (varactors, divider and the cancellation condition), `leaf_cells.rst` (pair, bank, bias and buffer), `design_review.rst` (faults found in the plan and what covers them), `supply.rst` (supply pushing and the divider's tap capacitors) and `design_failures.rst` (failures met during the design, with cause and fix).
 
 ## Pins
 
@@ -114,6 +114,7 @@ Each bench is a plain ngspice deck in `benches/` on the whole circuit (`spice/th
 | noise | Leeson estimate of phase noise at 1 MHz, with the FM noise of the varactor bias nodes |
 | ctap | pushing with the chosen center-tap capacitor and with 15 pF added |
 | drift | settled frequency and pushing with the divider taps as drawn and held at their DC value |
+| supply | frequency change per volt of a 20 mV supply step during the burst, just after it and with the divider taps settled (one run with the oscillator off for 700 us between two bursts, and a random current step at each enable in place of noise) |
 | cv | C-V of varactor_pair, and the large-signal tuning curve of the four pairs (leaf schematic) |
 | stress | largest gate-source, gate-drain, drain-source and gate-bulk voltage of each thin-oxide device of the core and buffer, from node voltages |
 | crosscap | large-signal capacitance of the cross-coupled pair against amplitude (leaf schematic, not in CI, no row) |
