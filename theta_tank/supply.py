@@ -22,7 +22,8 @@ TAP_RESIDUAL = 0.01
 # the window before the step ends this long before the middle of its edge
 EDGE = 1e-9
 
-# vddpin drops by the enabled supply current through the source resistance within a few ns.
+# The step is looked for from this long after enable, once vddpin has dropped by the enabled
+# supply current through the source resistance.
 LOADED = 20e-9
 
 # A smaller step is lost in the ripple of vddpin.
