@@ -170,12 +170,17 @@ and the model was reviewed against the specification and the lock (P1 to P5).
        Its gate-bulk figure on the cross-coupled pair exceeds the rating and
        stands in ``signoff/pending``.
    * - R13
-     - Supply pushing of about 300 MHz/V through the divider taps.
+     - Supply pushing of about 300 MHz/V through the divider taps. The
+       supply bench gave 182 to 239 MHz/V for a step during the burst on the
+       extracted core.
      - serious
      - The tap capacitors sit between each tap and vss, so a fast supply
-       step does not reach the varactor gates (``doc/supply.rst``).
+       step does not reach the varactor gates (``doc/supply.rst``). The same
+       bench then gives 29 to 46 MHz/V just after the step and 33 to 37 MHz/V
+       once the taps have settled.
      - Stretch rows supply_step and supply_settled (50 MHz/V) on the supply
-       bench at every corner; pytest on a run with a known answer.
+       bench at every corner; pytest on a run with a known answer; the review
+       of the mend below.
    * - R14
      - The specification's own rule script would repeat a check of signoff,
        whose drc runs the kit's deck with LU.b and the wide-line rules.

@@ -22,7 +22,9 @@ An NMOS cross-coupled sg13_lv pair with an NMOS tail mirror drives the tank, whi
                            enable, pull-downs)
 ```
 
-The design and its derivations are in `doc/`: `center_tap.rst` (varactors, divider and the cancellation condition), `leaf_cells.rst` (pair, bank, bias and buffer), `design_review.rst` (faults found in the plan and what covers them), `supply.rst` (supply pushing and the divider's tap capacitors) and `design_failures.rst` (failures met during the design, with cause and fix).
+The design and its derivations are in `doc/`: `datasheet.rst` (functions, pins, every row with its source, the error budget and the area), `center_tap.rst` (varactors, divider and the cancellation condition), `leaf_cells.rst` (pair, bank, bias and buffer), `model.rst` (the Verilog-A model, its fit and its sweeps), `design_review.rst` (faults found in the plan and what covers them), `supply.rst` (supply pushing and the divider's tap capacitors) and `design_failures.rst` (failures met during the design, with cause and fix).
+
+Theta-Tank holds no logic to synthesise. The enable inverters and the gates that bias the bank switches are transistor cells of bias and capacitor_bank, so it has no OpenROAD flow and no logic fault.
 
 ## Pins
 
@@ -53,10 +55,10 @@ The core (four varactor_pair, capacitor_bank and cross_pair) is drawn and extrac
 | idle_current, reference off | at most 2 uA | 0.50 uA | fast | extracted core |
 | quiet, output swing when disabled | at most 4 mV | 0.021 mV | fast | extracted core |
 | startup, small-signal loop gain | at least 2 | 2.69 | fast | extracted core |
-| monotonic (model) | no reversal | not built | pending | |
-| model_agreement | at most 1% | not built | pending | |
+| monotonic, tuning-gain reversals of every code | 0 | 0 | every corner | model |
+| model_agreement, model against extracted core at mid tune | at most 1% | MODEL_AGREEMENT | MODEL_WHERE | model and extracted core |
 | phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -111.75 dBc/Hz, missed | tt | extracted core |
-| kvco_ratio (stretch, model) | at most 2 | not built | pending | |
+| kvco_ratio (stretch), largest over smallest tuning gain in the band | at most 2 | 3.91, missed | tt | model |
 
 The project adds rows of its own:
 
@@ -97,6 +99,10 @@ The design tools come with the machine: ngspice, xschem, Magic, the IHP SG13G2 k
 | `make crosscap` | The cross-coupled pair's large-signal capacitance against amplitude at the three corners (leaf schematic) |
 | `make band-pushing` | The pushing step at tune 0.1 and 1.1 V at the three corners on the extracted core (recorded in `doc/crossings.rst`) |
 | `make crossings` | The enable, pushing, coverage and idle benches at the crossings of the ranges on the extracted core (`records/crossings.toml`, recorded in `doc/crossings.rst`) |
+| `make model` | Compiles the Verilog-A modules in `model/` with OpenVAF into `build/model/` (part of `make` and `make check`) |
+| `make sweeps` | The model bench at the three corners and -20, 27 and 85 C: every code's tuning curve and the tuning gain, recorded in `doc/sweeps.csv`, `doc/sweeps_figures.csv`, `doc/sweeps_table.rst` and two plots (`doc/model.rst`) |
+| `make budget` | The error budget from the last `signoff run signoff/theta_tank.toml` and the recorded sweeps, printed and written to `doc/budget_table.rst` |
+| `python3 -m theta_tank.datasheet` | The datasheet's generated tables and its enable and pushing plots, from the last signoff runs and the recorded sweeps |
 | `python3 -m theta_tank.budget [VALUES SWEEPS CONDITIONS] [--rst FILE]` | The error budget of the frequency within a burst: the corner, temperature, supply, amplitude and mismatch terms, their worst-case sum and root-sum-square against 1 MHz, from signoff's `build/signoff/theta_tank/spec/values.csv`, the model's `doc/sweeps.csv` and the conditions in `doc/conditions.toml` |
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/pending`, which also names every part that is not built yet. CI (`.ci/run`) installs what it uses and runs `make check`.
@@ -119,6 +125,7 @@ Each bench is a plain ngspice deck in `benches/` on the whole circuit (`spice/th
 | cv | C-V of varactor_pair, and the large-signal tuning curve of the four pairs (leaf schematic) |
 | stress | largest gate-source, gate-drain, drain-source and gate-bulk voltage of each thin-oxide device of the core and buffer, from node voltages |
 | crosscap | large-signal capacitance of the cross-coupled pair against amplitude (leaf schematic, not in CI, no row) |
+| model (command, `theta_tank/model.py`) | the model's block runs (leaf schematics), the extracted core's capacitance and reference transient, then the model's frequency at mid tune and its tuning ramps; f_error_pct, reversals, kvco_ratio and coverage_mhz |
 | core (in `signoff/core.toml`) | the core alone with the coil, the buffer as its load, an ideal tail reference, ideal gate taps and the fixture's tune and enable sources |
 
 Benches that name a net inside the core (ctap, noise, stress) use the extracted core's flat names (`xdut.xcore.xpair0_ct`), and ngspice stops on a missing one.
@@ -135,3 +142,4 @@ Each fault is a patch that signoff applies to a copy of the project; the first l
 |---|---|---|---|
 | Supply switch of the buffer bias driven by en in place of enb | `tests/faults/supply_switch_polarity.patch` | `signoff/theta_tank.toml` | idle_current |
 | Via3 of the g2 track to its varactor pair left off in the core layout | `tests/faults/gate_via_missing.patch` | `signoff/core.toml` | lvs |
+| Top resistor of the gate divider entered as 262.2 um in place of 2622 um | `tests/faults/divider_decimal_slip.patch` | `signoff/theta_tank.toml` | monotonic (model) |
