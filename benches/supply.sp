@@ -3,7 +3,7 @@ Theta-Tank frequency change for a supply step, just after it and once the divide
 .include ../spice/core.spice
 .include ../spice/coil.spice
 .param vdd=1.2 vtune=0.6 iref=50u code=0 noise_sigma=3.5u supply_step=-20m
-.param step_at=67n off_at=119n on_at=700u stop_at=700.067u
+.param step_at=67n off_at=160n on_at=700u stop_at=700.067u
 
 * The first burst runs from 5 ns to off_at with the supply step at step_at. The oscillator is then
 * off for 700 us while the divider taps settle (slowest time constant about 80 us at the slow

@@ -9,13 +9,19 @@ vss, and a cap_cmim of 72 um square that is to be drawn over it. Together
 they give 16.4 to 18.3 pF per tap over the three corners, so the charge drawn
 by a pair at start-up (at most 16.4 fC) moves its tap by about 1 mV.
 
-A fast supply step then reaches the taps only through the string, which moves
-them towards their share of the step (0.04 to 0.24) with time constants of up
-to about 80 us at the slow corner. The center taps stay at the tune voltage,
-so the gate-to-center-tap bias of every varactor holds through the step. What
-is left just after the step is the dependence of the rest of the tank on vdd,
-whose lines p and n sit at vdd through the coil's center tap. Once the taps
-have settled, the divider's share of the step adds to it.
+A fast supply step moves p and n with it, because they sit at vdd through the
+coil's center tap. Each tap then takes a share of the step by charge sharing
+through the coupling capacitors of its pair's two gate nodes, about 3 pF
+against the 17 pF of the tap, so the taps move by about 14% of the step at once
+(2.8 to 3.0 mV for a 20 mV step at tt and slow). The string then moves them
+towards their share of the step (0.04 to 0.24) with time constants of up to
+about 80 us at the slow corner. The center taps stay at the tune voltage. With
+the taps held by 0.4 nF each, the step figure at tt falls from 40.0 to
+12.5 MHz/V, so about two thirds of what is left just after the step is this
+charge sharing, and the rest is the dependence of the rest of the tank on vdd.
+A smaller share would need tap capacitors large against 3 pF, which the area
+of the divider does not allow. Once the taps have settled, the divider's share
+of the step adds to it.
 
 Tap capacitors
 --------------
@@ -74,11 +80,11 @@ in the code that ``benches/select_code.spice`` picks, with the supply through
      - Window before the step
    * - 67 ns
      - The supply source steps by -20 mV with a 100 ps edge
-   * - 97 to 117 ns
+   * - 137 to 157 ns
      - Window just after the step
-   * - 119 ns
+   * - 160 ns
      - en falls
-   * - 119 ns to 700 us
+   * - 160 ns to 700 us
      - Oscillator off while the taps settle
    * - 700 us
      - en rises again
@@ -91,9 +97,11 @@ window, and the supply from the mean of vddpin over the same window.
 supply.step_mhz_per_v is the magnitude of the change from the window before
 the step to the window just after it, per volt of vddpin, and
 supply.settled_mhz_per_v the same for the settled window. The window just
-after the step starts 30 ns after it, when the varactor gate nodes have
-recovered from the step coupled through the tank (15 ns budget at the slow
-corner) and the taps have not yet moved. The post fails unless each tap has
+after the step starts 70 ns after it, when the varactor gate nodes have
+recovered from the step coupled through the tank and the string has not yet
+moved the taps. The recovery has a time constant of about 11 ns at the slow
+corner, and a window from 30 ns, as first used, read 45.6 MHz/V where the
+level reached after 100 ns is 38.6 MHz/V. The post fails unless each tap has
 less than 1% of its change still to come at the second enable, which it takes
 from three samples over the last quarter of the quiet interval.
 

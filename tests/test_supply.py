@@ -8,7 +8,7 @@ from signals import figures, jittered_time, ramp, run_post, tone, write_table
 F0 = 2.44e9
 T_ON = 5.06e-9
 T_STEP = 67.05e-9
-T_OFF = 119.06e-9
+T_OFF = 160.06e-9
 T_AGAIN = 2.0e-6
 STOP = T_AGAIN + 66e-9
 VDD = 1.2
@@ -103,7 +103,7 @@ def test_supply_tap_nearly_settled(tmp_path):
 
 @pytest.mark.parametrize("options, message", [
     ({"step_at": 55e-9}, "less than 61.000 ns after enable"),
-    ({"off_at": 110e-9}, "after the oscillator is disabled"),
+    ({"off_at": 150e-9}, "after the oscillator is disabled"),
     ({"bursts": 1}, "enable rises 1 and falls 1 times"),
     ({"step": -2e-3}, "at least 5 mV needed"),
 ])

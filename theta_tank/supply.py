@@ -12,9 +12,10 @@ WINDOW = 20e-9
 SETTLED = 40e-9
 
 # The window after the step starts this long after it, so that the varactor gate nodes have
-# recovered from the step coupled through the tank (15 ns budget at the slow corner) while
-# the divider taps, with time constants of microseconds, have not moved yet.
-RECOVERY = 30e-9
+# recovered from the step coupled through the tank (time constant about 11 ns at the slow
+# corner, with 0.6 MHz/V of it left at 64 ns) while the divider taps, with time constants of
+# tens of microseconds, have not moved yet.
+RECOVERY = 70e-9
 
 # A tap is settled when what remains of its change is below this share of the change.
 TAP_RESIDUAL = 0.01

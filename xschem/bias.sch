@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {MI: one unit of the core tail (1 um at L = 0.18 um), diode for the 50 uA reference} -200 90 0 0 0.2 0.2 {}
+T {MI: diode for the 50 uA reference, 1.25 um at L = 0.18 um against the tail's 55 fingers of 1 um, so 2.2 mA} -200 90 0 0 0.2 0.2 {}
+T {ratio 44, not 55, holds the pair's gate-bulk peak at fast to 1.642 V against the 1.65 V rating} -200 110 0 0 0.2 0.2 {}
 T {R1: about 10 kohm, filters the mirror noise with the tail gate and keeps iref apart from MD1} 100 -380 0 0 0.2 0.2 {}
-T {MN2: one tail unit, copies the reference into the PMOS mirror} 200 90 0 0 0.2 0.2 {}
+T {MN2: same as MI, copies the reference into the PMOS mirror} 200 90 0 0 0.2 0.2 {}
 T {MP1, MP2: 16 um at L = 0.5 um, 1:1, wide for a low Vsg so MN2 keeps its Vds at slow} 200 -330 0 0 0.2 0.2 {}
 T {sources on vbuf, so the mirror's 100 uA sets vbuf below vdd through RV and MPS} 200 -310 0 0 0.2 0.2 {}
 T {MNB: one unit of the buffer tail (4 um at L = 0.5 um), diode for nbuf} 560 90 0 0 0.2 0.2 {}
@@ -16,7 +17,7 @@ T {MD1, MD2, MD3: pull-downs of nbias, nbuf and vbuf while en is low} 900 90 0 0
 T {MD1 is wider because it also sinks iref through R1} 900 110 0 0 0.2 0.2 {}
 T {MPI, MNI: enable inverter, small because it drives gates only, NMOS at L = 0.13 um for the least leakage} -200 -400 0 0 0.2 0.2 {}
 T {wire loads of the bias lines} 1300 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MI l=0.18u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MI l=0.18u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
@@ -24,7 +25,7 @@ C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/rppd.sym} 100 -250 0 0 {name=R1 w=0.5e-6 l=19.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -280 0 1 {name=l5 lab=iref}
 C {lab_pin.sym} 100 -220 0 1 {name=l6 lab=nbias}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN2 l=0.18u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN2 l=0.18u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l7 lab=pg}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=nbias}
 C {lab_pin.sym} 320 30 0 1 {name=l9 lab=vss}
