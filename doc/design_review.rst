@@ -279,6 +279,41 @@ simulating them in separate decks.
        layout.
      - ``theta_tank/termination.py`` removes both keys.
 
+Review of the gate divider mend
+-------------------------------
+
+The mend of R13 was reviewed from the specification and the changed
+schematic, supply bench, post and document alone, by simulating them at the
+three corners and in separate decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Finding
+     - What was done
+   * - A fast step still reaches the taps, by charge sharing through the
+       pairs' coupling capacitors (about 3 pF per tap against 17 pF): the taps
+       moved by 14% of a 20 mV step at tt and slow. With 0.4 nF per tap the
+       step figure at tt fell from 40.0 to 12.5 MHz/V. The document said that
+       the step reached the taps only through the string. (minor)
+     - ``doc/supply.rst`` gives the charge sharing and its share of the step
+       figure. Tap capacitors large against 3 pF do not fit the divider's
+       area, and both supply rows are met, so the design is unchanged.
+   * - The window just after the step started 30 ns after it, inside the
+       recovery of the gate nodes (time constant about 11 ns at slow), and
+       read 45.6 MHz/V where the level reached later is 38.6 MHz/V. A tune
+       sweep at slow reached 49.0 MHz/V at 0.65 V. (minor)
+     - The window starts 70 ns after the step and en falls at 160 ns. The
+       same bench at slow then gave 43.96 MHz/V with the 2.2 mA tail.
+   * - Checked and held: the zero-step noise floor (0.07 MHz/V), tap_drift,
+       pushing_taps_settled, idle_current, the tap capacitance over the
+       process, temperature and supply ranges (16.24 to 19.11 pF), the
+       divider current (69.5 to 180 nA), the slowest tap time constant
+       (82.6 us at ss, -20 C) and the taps' settling before the second burst
+       (0.025% left at slow).
+     - None needed.
+
 Changes after review
 --------------------
 
