@@ -68,7 +68,7 @@ Pins
      - A reference current from vdd; the tail mirror scales it
    * - lp, ln
      - inout
-     - about vdd plus and minus 0.4 V
+     - within 0.33 V of vdd, largest at fast and low tune
      - The coil terminals; the coil's center tap connects to vdd
    * - outp, outn
      - output
@@ -141,6 +141,12 @@ the same run's ``spec/values.csv``, the model's sweeps and the stated
 conditions above (``theta_tank/budget.py``).
 
 .. include:: budget_table.rst
+
+The root-sum-square of the terms is within the 1 MHz main figure, and their
+worst-case sum is over it. The amplitude term is the 60% to 100% pushing step
+scaled to the stated 5% tail change, and the supply term the supply pushing
+just after a step at the stated 10 mV. Where the tail current and the supply
+are held tighter within a burst, the worst-case sum falls with them.
 
 Area
 ----

@@ -1,5 +1,5 @@
 Design failures
-===============
+========
 
 Each failure met while the circuit was designed, with its cause and fix. All
 runs were on the schematics.
@@ -117,3 +117,17 @@ in depletion at the taps' 0.04 to 0.32 V, and a cap_cmim of 72 um square to
 be drawn over it, 16.4 to 18.3 pF per tap. The same bench then gives 29 to
 46 MHz/V just after the step and an unchanged 33 to 37 MHz/V once the taps
 have settled (``doc/supply.rst``).
+
+Gate-bulk stress of the cross-coupled pair
+------------------------------------------
+
+With the tail mirror at a ratio of 55 (MI 1 um against the 55 fingers of
+M3) the stress bench on the extracted core gave 1.718 V gate-bulk on the
+cross-coupled pair at fast, code 0, -20 C and tune 0.1 V, against the 1.65 V
+rating (``signoff sim signoff/theta_tank.toml stress --corner fast --at
+temp=-20,85 --at vtune=0.1 --at code_forced=-1,0``). The gates are the tank
+nodes, which swing 0.40 V above vdd over a bulk at vss, and at fast the
+pair switches its whole tail current, so that excess scales with the tail.
+MI and MN2 were widened to 1.25 um (ratio 44, 2.2 mA), which gave 1.642 V at
+the same setting and met every other row (``doc/stress.rst``). A 1.2 um step
+first gave 1.656 V.

@@ -167,8 +167,9 @@ and the model was reviewed against the specification and the lock (P1 to P5).
        Specification (sections 2.1 and 2.2). The off switch stays below it,
        so its bias is unchanged.
      - Project row device_stress at fast, 1.32 V, -20 and 85 C, tune 0.1 V.
-       Its gate-bulk figure on the cross-coupled pair exceeds the rating and
-       stands in ``signoff/pending``.
+       Its gate-bulk figure on the cross-coupled pair exceeded the rating
+       until the tail ratio was lowered from 55 to 44, and is now 1.642 V
+       (``doc/stress.rst``).
    * - R13
      - Supply pushing of about 300 MHz/V through the divider taps. The
        supply bench gave 182 to 239 MHz/V for a step during the burst on the
@@ -258,11 +259,10 @@ simulating them in separate decks.
        is unchanged.
    * - The gate-bulk figure of the cross-coupled pair exceeds 1.65 V, and
        the rating names the gate-source voltage only.
-     - The row keeps all four voltages, as the specification asks, and its
-       gate-bulk figure stands in ``signoff/pending``. The pair is in
-       inversion while its gate is above vdd, so the oxide then sees its
-       gate-source and gate-drain voltages, and no device's exceeds
-       1.628 V.
+     - The row keeps all four voltages, as the specification asks. The
+       mirror input MI in bias was widened from 1 to 1.25 um, so the tail
+       falls from 2.75 to 2.2 mA and the gate-bulk figure from 1.718 to
+       1.642 V, with every other row still met (``doc/stress.rst``).
    * - growth_error counted a 2 ns window once its mean amplitude passed
        half of final, so where the grid fell against the growth decided
        whether the cycles before the pass were counted.

@@ -4,9 +4,9 @@ Core, bank, bias and buffer cells
 The cross_pair cell is the negative resistance of the tank. Two
 sg13_lv_nmos devices are cross-coupled from p to n, their sources share a
 tail node, and the tail device M3 is the output of a mirror whose input MI
-sits in the bias cell. Both use the same unit finger (1 um at L = 0.18 um),
-so the ratio is the finger count, 55. The tank common mode is vdd through
-the coil center tap.
+sits in the bias cell. M3 has 55 fingers of 1 um and MI is one device of
+1.25 um, both at L = 0.18 um, so the ratio is 44 and the 50 uA reference
+gives 2.2 mA. The tank common mode is vdd through the coil center tap.
 
 The capacitor_bank cell holds the fixed cap_cmim CF between p and n and
 two binary-weighted switched pairs. Bit k has a cap_cmim from p to the
@@ -39,9 +39,9 @@ tank nodes are ideal sources at vdd. These leaf-cell decks were run while the
 cells were sized and are not kept in the project, so CI does not repeat them;
 the figures that the specification holds come from the whole-circuit benches
 in the README. The cross_pair table was taken with the first pair of 260 um
-(104 fingers); the pair is now 180 um (72 fingers), see
-``doc/design_failures.rst``, and its whole-circuit loop gain is in the
-README.
+(104 fingers) and the tail ratio of 55 (2.75 mA); the pair is now 180 um
+(72 fingers), see ``doc/design_failures.rst``, the ratio is 44, see
+``doc/stress.rst``, and the whole-circuit loop gain is in the README.
 
 Ports
 -----
@@ -73,11 +73,11 @@ Sizes
    * - cross_pair
      - M1, M2
      - w = 180 um, l = 0.13 um, ng = 72
-     - Loop gain of at least 2.7 at every corner. A wider pair enters triode at the swing peaks, and its capacitance then grows with the tail current.
+     - Loop gain of at least 2.3 at every corner with the 2.2 mA tail. A wider pair enters triode at the swing peaks, and its capacitance then grows with the tail current.
    * - cross_pair
      - M3
      - w = 55 um, l = 0.18 um, ng = 55
-     - 55 units of MI. A longer L leaks more than the 0.4 uA share of the core at fast and 85 C.
+     - 44 times MI. A longer L leaks more than the 0.4 uA share of the core at fast and 85 C.
    * - capacitor_bank
      - CF
      - 24.2 um square (about 0.88 pF)
@@ -104,8 +104,8 @@ Sizes
      - Least leakage at fast and 85 C, PMOS wide enough not to slow the switch nodes
    * - bias
      - MI, MN2
-     - w = 1 um, l = 0.18 um, ng = 1
-     - Unit of the core tail
+     - w = 1.25 um, l = 0.18 um, ng = 1
+     - Mirror input of the core tail at a ratio of 44, which holds the gate-bulk peak of the cross-coupled pair at fast below 1.65 V (``doc/stress.rst``). MN2 equals MI, so the buffer reference stays at 50 uA.
    * - bias
      - R1
      - rppd, w = 0.5 um, l = 19.5 um (about 10 kohm)
@@ -401,7 +401,9 @@ Open points
   loop gain instead.
 - The tail currents move with corner because M3 and MT are short and their
   Vds differs from that of the diodes: 2.50 mA at slow and 2.98 mA at fast
-  for the core, 1.10 to 1.15 mA at slow and 1.68 mA at fast for the buffer.
+  for the core at the ratio of 55, 1.10 to 1.15 mA at slow and 1.68 mA at
+  fast for the buffer. At the ratio of 44 the model's block run gives 1.92 mA
+  at slow and 2.38 mA at fast for the core.
 - The buffer loads are about 420 ohm instead of 400 ohm, for margin on the
   swing at slow.
 - Bit 1 of the bank reaches 1 mV of final 88.7 ns after enable at slow,

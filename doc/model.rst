@@ -113,9 +113,9 @@ temperature.
 
 .. include:: sweeps_table.rst
 
-The model agrees with the extracted core within 0.45% everywhere, and no
+The model agrees with the extracted core within 0.37% everywhere, and no
 tuning curve of any code reverses. The tuning gain ratio misses the stretch
-row of 2 at tt, 27 and 85 C (3.9 and 6.9), where the calibrated code meets the
+row of 2 at tt, 27 and 85 C (4.0 and 7.7), where the calibrated code meets the
 band on the flat end of its curve. At the other seven settings it is 1.2 to
 1.4.
 
@@ -131,8 +131,10 @@ gate_divider as 262.2 um in place of 2622 um. A slip in a leaf of the core is
 stopped by signoff before any figure, because the extracted core no longer
 matches the core's schematic. A slip in the divider reaches the model through
 its gate biases, and the reference shares it, so model agreement does not see
-it. The patched copy was run once with the model bench before the fault
-entry was added:
+it. The patched copy was run with the model bench before the fault entry was
+added, and again on this revision (``signoff sim signoff/theta_tank.toml
+model --corner tt,slow,fast`` on a patched copy). The table is from the
+second run:
 
 .. list-table::
    :header-rows: 1
@@ -143,16 +145,16 @@ entry was added:
      - Coverage margin (MHz)
    * - tt
      - 4
-     - 0.39
-     - 15.1
+     - 0.37
+     - 17.4
    * - slow
      - 4
-     - 0.48
-     - 24.7
+     - 0.39
+     - 26.6
    * - fast
      - 0
-     - 0.10
-     - 1.5
+     - 0.23
+     - 1.3
 
 The monotonic row catches it at tt and slow, so the fault entry names that
 row.

@@ -187,6 +187,50 @@ and settings that the table names.
      -
      -
 
+The table was made with the tail mirror at its former ratio of 55. At the
+ratio of 44 (``doc/stress.rst``) the whole ``signoff run
+signoff/theta_tank.toml`` on this revision gives the figures below, with the
+same benches on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - supply_step (supply), MHz/V
+     - at most 50 (stretch)
+     - 40.9
+     - 44.0
+     - 31.2
+   * - supply_settled (supply), MHz/V
+     - at most 50 (stretch)
+     - 44.2
+     - 39.2
+     - 38.9
+   * - tap_drift (drift), MHz
+     - at most 1
+     - 0.030
+     - 0.035
+     - 0.025
+   * - pushing_taps_settled (drift), MHz
+     - at most 6
+     - 4.12
+     - 4.64
+     - 3.48
+   * - phase_noise (noise), dBc/Hz
+     - at most -112 (stretch)
+     - -111.44
+     - -111.78
+     - -112.60
+
+idle_current is 0.495 uA at fast with the reference off in the same run.
+The settled figure is 4 to 7 MHz/V higher than at the ratio of 55, and its
+share of that change between the smaller swing and the pair's lower gm was
+not separated. Both supply rows stay within their 50 MHz/V.
+
 In every case the frequency falls with the supply. Just after the step the
 mended divider leaves 29 to 46 MHz/V, five to six times less than before, and
 the settled figure is unchanged within 0.2 MHz/V, as it must be, since the

@@ -22,7 +22,7 @@ An NMOS cross-coupled sg13_lv pair with an NMOS tail mirror drives the tank, whi
                            enable, pull-downs)
 ```
 
-The design and its derivations are in `doc/`: `datasheet.rst` (functions, pins, every row with its source, the error budget and the area), `center_tap.rst` (varactors, divider and the cancellation condition), `leaf_cells.rst` (pair, bank, bias and buffer), `model.rst` (the Verilog-A model, its fit and its sweeps), `design_review.rst` (faults found in the plan and what covers them), `supply.rst` (supply pushing and the divider's tap capacitors) and `design_failures.rst` (failures met during the design, with cause and fix).
+The design and its derivations are in `doc/`: `datasheet.rst` (functions, pins, every row with its source, the error budget and the area), `center_tap.rst` (varactors, divider and the cancellation condition), `leaf_cells.rst` (pair, bank, bias and buffer), `model.rst` (the Verilog-A model, its fit and its sweeps), `design_review.rst` (faults found in the plan and what covers them), `supply.rst` (supply pushing and the divider's tap capacitors), `stress.rst` (the device_stress row and the tail ratio that meets it) and `design_failures.rst` (failures met during the design, with cause and fix).
 
 Theta-Tank holds no logic to synthesise. The enable inverters and the gates that bias the bank switches are transistor cells of bias and capacitor_bank, so it has no OpenROAD flow and no logic fault.
 
@@ -40,41 +40,45 @@ Theta-Tank holds no logic to synthesise. The enable inverters and the gates that
 
 ## Results
 
-The core (four varactor_pair, capacitor_bank and cross_pair) is drawn and extracted; gate_divider, bias and buffer are schematics. Every whole-circuit figure below comes from the extracted core in the run of `signoff run signoff/theta_tank.toml` on this revision (verdict SIGNOFF OPEN: every failed row stands in `signoff/pending`). The cv bench and the rows built on it simulate the varactor_pair schematic alone. Each figure is the worst value over the row's corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with -20 and 85 C where the row names them. signoff's status column reads "on the schematic" for every row, because three of the four listed cells have no layout; the cells file of each run holds the extracted core ("core, extracted by the project").
+The core (four varactor_pair, capacitor_bank and cross_pair) is drawn and extracted; gate_divider, bias and buffer are schematics. Every whole-circuit figure below comes from the extracted core in the run of `signoff run signoff/theta_tank.toml` on this revision, whose verdict is SIGNOFF OPEN: every missed row is a stretch row, and `signoff/pending` holds them with the one part not built. The cv bench and the rows built on it simulate the varactor_pair schematic alone, and the model rows compare the Verilog-A model with the extracted core in the same run. Each figure is the worst value over the row's corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with -20 and 85 C where the row names them. signoff's status column reads "on the schematic" for every row, because three of the four listed cells have no layout; the cells file of each run holds the extracted core ("core, extracted by the project"). `doc/datasheet.rst` lists the same rows with the bench of each.
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
-| function_typ, frequency error 100 ns after enable | at most 1 MHz | 0.012 MHz | tt, tune 0.6 V | extracted core |
-| settle_frequency | at most 1 MHz | 0.036 MHz | tt, tune 0.1 V (9 runs) | extracted core |
-| settle_amplitude, share of final amplitude | at least 90% | 99.98% | tt, tune 1.1 V (9 runs) | extracted core |
-| coverage, band margin within one code | at least 0 MHz | 18.2 MHz | tt, 85 C | extracted core |
-| pushing, 60% to 100% tail | at most 6 MHz | 3.60 MHz | slow | extracted core |
-| pushing_mismatch, 10 samples | at most 6 MHz | 3.88 MHz | tt, sample 1 | extracted core |
-| swing, differential output peak | at least 400 mV | 542 mV | slow, -20 C | extracted core |
-| power | at most 5.8 mW | 5.21 mW | tt | extracted core |
+| function_typ, frequency error 100 ns after enable | at most 1 MHz | 0.036 MHz | tt, tune 0.6 V | extracted core |
+| settle_frequency | at most 1 MHz | 0.040 MHz | tt, tune 1.1 V (9 runs) | extracted core |
+| settle_amplitude, share of final amplitude | at least 90% | 99.96% | slow, tune 0.1 V (9 runs) | extracted core |
+| coverage, band margin within one code | at least 0 MHz | 20.5 MHz | tt, 85 C | extracted core |
+| pushing, 60% to 100% tail | at most 6 MHz | 4.65 MHz | slow | extracted core |
+| pushing_mismatch, 10 samples | at most 6 MHz | 4.35 MHz | tt, sample 5 | extracted core |
+| swing, differential output peak | at least 400 mV | 498 mV | slow, 85 C | extracted core |
+| power | at most 5.8 mW | 4.50 mW | tt | extracted core |
 | idle_current, reference off | at most 2 uA | 0.50 uA | fast | extracted core |
 | quiet, output swing when disabled | at most 4 mV | 0.021 mV | fast | extracted core |
-| startup, small-signal loop gain | at least 2 | 2.69 | fast | extracted core |
+| startup, small-signal loop gain | at least 2 | 2.31 | fast | extracted core |
 | monotonic, tuning-gain reversals of every code | 0 | 0 | every corner | model |
-| model_agreement, model against extracted core at mid tune | at most 1% | MODEL_AGREEMENT | MODEL_WHERE | model and extracted core |
-| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -111.75 dBc/Hz, missed | tt | extracted core |
-| kvco_ratio (stretch), largest over smallest tuning gain in the band | at most 2 | 3.91, missed | tt | model |
+| model_agreement, model against extracted core at mid tune | at most 1% | 0.36% | slow | model and extracted core |
+| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -111.44 dBc/Hz, missed | tt | extracted core |
+| kvco_ratio (stretch), largest over smallest tuning gain in the band | at most 2 | 4.02, missed | tt | model |
 
 The project adds rows of its own:
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
 | tuning_monotonic, reversals of the large-signal tuning curve from the transistor C-V | 0 | 0 | every corner at -20 and 85 C | varactor_pair schematic |
-| tap_drift, settled against held divider taps | at most 1 MHz | 0.31 MHz | tt | extracted core |
-| pushing_taps_settled | at most 6 MHz | 3.68 MHz | slow | extracted core |
-| device_stress, largest terminal voltage of a thin-oxide device | at most 1.65 V | 1.718 V gate-bulk of the cross-coupled pair, missed (pending) | fast, code 0, -20 C, tune 0.1 V | extracted core |
-| ctap_reduction (stretch) | at least 2 | 0.66, missed | tt | extracted core |
-| growth_error (stretch), error over 2 ns windows once past half of final amplitude | at most 1 MHz | 6.67 MHz, missed | slow, tune 1.1 V | extracted core |
-| settle_time (stretch), enable to the last 2 ns window more than 1 MHz from final | at most 80 ns | 16 ns | fast, tune 0.6 V | extracted core |
+| tap_drift, settled against held divider taps | at most 1 MHz | 0.035 MHz | slow | extracted core |
+| pushing_taps_settled | at most 6 MHz | 4.64 MHz | slow | extracted core |
+| device_stress, largest terminal voltage of a thin-oxide device | at most 1.65 V | 1.642 V gate-bulk of the cross-coupled pair | fast, code 0, -20 C, tune 0.1 V | extracted core |
+| ctap_reduction (stretch) | at least 2 | 0.77, missed | slow | extracted core |
+| growth_error (stretch), error over 2 ns windows once past half of final amplitude | at most 1 MHz | 11.57 MHz, missed | tt, tune 0.1 V | extracted core |
+| settle_time (stretch), enable to the last 2 ns window more than 1 MHz from final | at most 80 ns | 16 ns | tt, tune 0.1 V | extracted core |
+| supply_step (stretch), supply pushing just after a 20 mV step | at most 50 MHz/V | 44.0 MHz/V | slow | extracted core |
+| supply_settled (stretch), supply pushing once the divider taps have settled | at most 50 MHz/V | 44.2 MHz/V | tt | extracted core |
 
-The device_stress row reads node voltages at fast, 1.32 V, in the code that the calibration picks and in code 0 (every bank switch off), against the 1.65 V VGS maximum of sg13_lv devices in the SG13G2 Process Specification (sections 2.1 and 2.2). The largest gate-source, gate-drain and drain-source voltages are 1.628, 1.625 and 1.358 V; only the gate-bulk voltage of the cross-coupled pair, whose gate swings above vdd over the substrate, exceeds the rating.
+The error budget (`make budget`, from the same run's values and the model's sweeps) sums the corner, temperature, supply, amplitude and mismatch terms of the frequency error within a burst, at the conditions of `doc/conditions.toml` (10 mV supply change, 1 C and 5% tail change). Their root-sum-square is 0.75 MHz, within the 1 MHz main figure, and their worst-case sum is 1.29 MHz, over it, led by the pushing step (0.58 MHz) and the supply step (0.44 MHz). `signoff/pending` lists the worst-case sum.
 
-The core's own configuration, `signoff run signoff/core.toml` (kind analog), gives SIGNOFF PASS on this revision: zero DRC errors, an LVS match, and core_settle, the frequency error of the core 100 ns after enable with an ideal tail reference and ideal gate taps, at most 0.030 MHz (fast, tune 0.6 V) against 1 MHz on the extracted core at the three corners. Its note "decks with kit devices that are in no layout: core (24)" counts the 24 devices into which `layout/merge_fingers.py` merges Magic's 851 fingers.
+The device_stress row reads node voltages at fast, 1.32 V, in the code that the calibration picks and in code 0 (every bank switch off), against the 1.65 V VGS maximum of sg13_lv devices in the SG13G2 Process Specification (sections 2.1 and 2.2). The gate-bulk voltage of the cross-coupled pair, whose gate swings above vdd over the substrate, is the largest. With the tail mirror at a ratio of 55 it reached 1.718 V. The mirror input MI in bias is now 1.25 um wide against the tail's 55 fingers of 1 um (ratio 44, 2.2 mA), which gives 1.642 V. The largest gate-source, gate-drain and drain-source voltages are then 1.571, 1.568 and 1.358 V (`doc/stress.rst`).
+
+The core's own configuration, `signoff run signoff/core.toml` (kind analog), gives SIGNOFF PASS on this revision: zero DRC errors, an LVS match, and core_settle, the frequency error of the core 100 ns after enable with an ideal tail reference and ideal gate taps, at most 0.037 MHz (tt, tune 0.6 V) against 1 MHz on the extracted core at the three corners. Its note "decks with kit devices that are in no layout: core (24)" counts the 24 devices into which `layout/merge_fingers.py` merges Magic's 851 fingers.
 
 The phase noise is an estimate: ngspice has no periodic noise analysis, so the noise bench takes the loaded tank's noise and Q from .noise and AC, assumes that the pair adds three times the tank's own noise, and adds the FM noise of the varactor bias nodes through the small-signal tuning gain, bounded by taking the four pairs as fully correlated. The ctap_reduction row compares the chosen termination (1.6 kohm and 0.26 pF) with 15 pF added; `doc/center_tap.rst` explains the choice and why the lower impedance does better in the whole circuit.
 
