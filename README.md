@@ -40,7 +40,7 @@ Theta-Tank holds no logic to synthesise. The enable inverters and the gates that
 
 ## Results
 
-The core (four varactor_pair, capacitor_bank and cross_pair) is drawn and extracted; gate_divider, bias and buffer are schematics. Every whole-circuit figure below comes from the extracted core in the run of `signoff run signoff/theta_tank.toml` on this revision, whose verdict is SIGNOFF OPEN: every missed row is a stretch row, and `signoff/pending` holds them with the one part not built. The cv bench and the rows built on it simulate the varactor_pair schematic alone, and the model rows compare the Verilog-A model with the extracted core in the same run. Each figure is the worst value over the row's corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with -20 and 85 C where the row names them. signoff's status column reads "on the schematic" for every row, because three of the four listed cells have no layout; the cells file of each run holds the extracted core ("core, extracted by the project"). `doc/datasheet.rst` lists the same rows with the bench of each.
+The core (four varactor_pair, capacitor_bank and cross_pair) is drawn and extracted; gate_divider, bias and buffer are schematics. Every whole-circuit figure below comes from the extracted core in the run of `signoff run signoff/theta_tank.toml` on this revision, whose last line is SIGNOFF PASS. The rows that it misses are stretch rows, which gate nothing, and `signoff/pending` lists them with the error budget's worst-case sum and the one part not built. The cv bench and the rows built on it simulate the varactor_pair schematic alone, and the model rows compare the Verilog-A model with the extracted core in the same run. Each figure is the worst value over the row's corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with -20 and 85 C where the row names them. signoff's status column reads "on the schematic" for every row, because three of the four listed cells have no layout; the cells file of each run holds the extracted core ("core, extracted by the project"). `doc/datasheet.rst` lists the same rows with the bench of each.
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
@@ -136,7 +136,7 @@ Benches that name a net inside the core (ctap, noise, stress) use the extracted 
 
 ## CI time
 
-Clean-clone CI runs of this circuit (`.ci/run` with an empty HOME) took 16.6 and 18.5 minutes on 8 cores (110 CPU minutes in the first), including the netlists, the layout and its extraction, 160 pytest tests, `signoff run signoff/core.toml` (3 minutes, with its layout fault) and `signoff run signoff/theta_tank.toml` (14 minutes of benches on the extracted core, with its circuit fault). The make targets of the crossings ran beside it on the same cores.
+A clean-clone CI run of this revision (`.ci/run` with an empty HOME, nothing else on the machine) took 22.0 minutes on 8 cores and 138 CPU minutes, including the netlists, the layout and its extraction, the Verilog-A model, 214 pytest tests, `signoff run signoff/core.toml` (2 minutes of benches, with its layout fault) and `signoff run signoff/theta_tank.toml` (18 minutes of benches on the extracted core, with the model bench and both circuit faults). Both configurations ended in SIGNOFF PASS.
 
 ## Planted faults
 
