@@ -3,9 +3,11 @@ Crossings
 
 The pushing step at the ends of the tune range and the benches at the
 crossings of the specification's ranges, on the extracted core. None of
-these runs is in CI. Every figure below is from the extracted core (signoff's
-status column reads "schematic" because gate_divider, bias and buffer have no
-layout), with CF at 25.4 um.
+these runs is in CI. Every figure below is from the extracted core with the
+gate_divider, bias and buffer schematics (signoff's status column reads
+"schematic" because these have no layout), on the revision with the tail
+mirror at a ratio of 44 (``doc/stress.rst``) and the divider's tap
+capacitors to vss (``doc/supply.rst``).
 
 Pushing at the ends of the tune range
 -------------------------------------
@@ -13,7 +15,7 @@ Pushing at the ends of the tune range
 ``make band-pushing`` (``theta_tank/band_pushing.py``, results in
 ``build/band_pushing/results.csv``): the pushing bench at tune 0.1 and 1.1 V in
 the calibrated code, against the 6 MHz of the locked row, which holds at mid
-tune only.
+tune only. The frequency is that before the step.
 
 .. list-table::
    :header-rows: 1
@@ -24,19 +26,20 @@ tune only.
      - Tune 1.1 V (MHz)
    * - tt
      - 1
-     - 1.78 (at 2.576 GHz)
-     - 2.16 (at 2.414 GHz)
+     - 3.19 (at 2.573 GHz)
+     - 3.91 (at 2.411 GHz)
    * - slow
      - 1
-     - 3.53 (at 2.506 GHz)
-     - 4.13 (at 2.352 GHz)
+     - 4.81 (at 2.503 GHz)
+     - 4.56 (at 2.349 GHz)
    * - fast
      - 2
-     - 11.52, missed (at 2.582 GHz)
-     - 2.66 (at 2.427 GHz)
+     - 2.70 (at 2.581 GHz)
+     - 2.01 (at 2.425 GHz)
 
-At fast and tune 0.1 V the step misses 6 MHz. The oscillator then runs at
-2.58 GHz, 98 MHz above the band, where no calibrated operation takes it.
+Every step is within 6 MHz. With the tail mirror at 55 the step at fast and
+tune 0.1 V was 11.5 MHz, 2.58 GHz being above the band, where no calibrated
+operation takes the oscillator.
 
 Crossings
 ---------
@@ -54,31 +57,33 @@ corner, at the corner's own temperature, in the calibrated code.
      - Coverage margin (MHz, at least 0)
    * - slow_hot
      - ss, 1.08 V, 85 C, wcs
-     - 4.70
-     - 24.4
+     - 5.06
+     - 23.9
    * - fast_cold
      - ff, 1.32 V, -20 C, bcs
-     - 0.47
-     - 29.6
+     - 2.92
+     - 29.3
    * - slow_high_supply
      - ss, 1.32 V, -20 C, wcs
-     - 2.76
-     - 26.0
+     - 4.78
+     - 24.7
    * - fast_low_supply
      - ff, 1.08 V, 85 C, bcs
-     - 1.31
-     - 26.6
+     - 5.53
+     - 25.4
    * - ss_passives_bcs
      - ss, 1.08 V, -20 C, bcs
-     - 3.73
-     - 4.8
+     - 4.79
+     - 7.2
    * - ff_passives_wcs
      - ff, 1.32 V, 85 C, wcs
-     - 1.22
-     - 2.7
+     - 3.65
+     - 0.1
 
 The passives crossed against the transistors leave the least coverage margin,
-2.7 MHz with ff transistors and wcs passives.
+0.14 MHz with ff transistors and wcs passives at 85 C, so the band is only
+just reached there. With the tail mirror at 55 the same crossing gave
+2.7 MHz. The specification's corners leave at least 20.5 MHz.
 
 The enable bench at mid tune and the idle bench with the reference off, at
 the same crossings:
@@ -96,61 +101,60 @@ the same crossings:
      - Idle current (uA, at most 2)
      - Quiet (mV, at most 4)
    * - slow_hot
-     - 0.036
-     - 99.99
-     - 547
-     - 4.24
-     - 2.22, missed
-     - 14
+     - 0.043
+     - 99.97
+     - 498
+     - 3.61
+     - 3.24, missed
+     - 16
      - 0.096
      - 0.018
    * - fast_cold
-     - 0.023
+     - 0.032
      - 99.99
-     - 624
-     - 6.29
-     - 1.65, missed
-     - 18
+     - 583
+     - 5.50
+     - 5.50, missed
+     - 12
      - 0.145
      - 0.021
    * - slow_high_supply
-     - 0.015
-     - 99.98
-     - 658
-     - 5.72
-     - 1.17, missed
-     - 12
+     - 0.026
+     - 99.99
+     - 621
+     - 4.89
+     - 10.91, missed
+     - 14
      - 0.085
      - 0.019
    * - fast_low_supply
-     - 0.015
+     - 0.018
      - 99.99
-     - 530
-     - 4.73
-     - 4.42, missed
-     - 12
+     - 490
+     - 4.12
+     - 6.76, missed
+     - 14
      - 0.423
      - 0.021
    * - ss_passives_bcs
-     - 0.036
-     - 99.99
-     - 471
-     - 4.16
-     - 1.68, missed
-     - 18
+     - 0.023
+     - 99.96
+     - 437
+     - 3.50
+     - 1.12, missed
+     - 14
      - 0.116
      - 0.022
    * - ff_passives_wcs
-     - 0.019
-     - 99.99
-     - 661
-     - 6.37
-     - 1.57, missed
-     - 12
+     - 0.021
+     - 99.98
+     - 605
+     - 5.62
+     - 3.60, missed
+     - 14
      - 0.423
      - 0.017
 
-The power row (at most 5.8 mW) holds at the typical corner only. At 1.32 V
-with ff transistors the enabled power is 6.29 and 6.37 mW, above that figure.
-The growth error misses its 1 MHz stretch limit at every crossing, as it does
-at the three corners.
+Every enabled power is within the 5.8 mW that the power row holds at the
+typical corner. The growth error misses its 1 MHz stretch limit at every
+crossing, as it does at the three corners.

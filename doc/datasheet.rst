@@ -122,6 +122,10 @@ model bench's reference run on the extracted core in the same sweeps.
 
 .. include:: datasheet_coverage.rst
 
+The coverage row judges the three corners. At the crossing of ff transistors
+with wcs passives at 1.32 V and 85 C, outside them, the extracted core's
+coverage bench leaves 0.14 MHz (``make crossings``, ``doc/crossings.rst``).
+
 Rows
 ----
 

@@ -272,7 +272,7 @@ simulating them in separate decks.
    * - The growth error reaches 13 to 14 MHz at slow, 85 C and fast, -20 C.
      - The growth_error row is a stretch row and stays missed (6.67 MHz
        worst over the three corners). With the smallest-cycle rule and CF at
-       25.4 um, ``make crossings`` gives 2.22 MHz at slow, 85 C and 1.65 MHz
+       25.4 um, ``make crossings`` gave 2.22 MHz at slow, 85 C and 1.65 MHz
        at fast, -20 C (``doc/crossings.rst``).
    * - The termination sweep removed the core's layout key but not its
        extracted key, so its configuration named an extraction without a

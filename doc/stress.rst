@@ -217,13 +217,13 @@ low, while with MI at 1 um the same pass fell between windows and the first
 counted window, at 81%, read 1.1 MHz. The error at half amplitude is about
 10 MHz in both, and the stretch row was missed before as after.
 
-Runs not repeated
------------------
+Records
+-------
 
-At the ratio of 44, ``make crossings``, ``make band-pushing`` and ``make
-termination`` were not repeated, and their records (``doc/crossings.rst``,
-``doc/center_tap.rst``) are at the ratio of 55. Of the crossings, only the
-pushing bench at slow_hot (ss, 1.08 V, 85 C, wcs), the one nearest its
-limit, was run (``signoff sim records/crossings.toml pushing --corner
-slow_hot --samples 0``, on the revision before the divider mend): 4.96 MHz
-against 4.70 MHz at the ratio of 55.
+``make crossings`` and ``make band-pushing`` were repeated on this revision
+(``doc/crossings.rst``). Every pushing step stays within 6 MHz, 5.53 MHz at
+the worst crossing (ff, 1.08 V, 85 C, bcs), and the swing stays above 400 mV, with
+437 mV at the worst (ss, 1.08 V, -20 C, bcs). The coverage margin with ff
+transistors and wcs passives at 85 C falls from 2.7 to 0.14 MHz. ``make
+termination`` was not repeated, and its record (``doc/center_tap.rst``) is at
+the ratio of 55.
