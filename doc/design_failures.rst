@@ -1,5 +1,5 @@
 Design failures
-========
+===============
 
 Each failure met while the circuit was designed, with its cause and fix. All
 runs were on the schematics.

@@ -76,7 +76,7 @@ The project adds rows of its own:
 
 The error budget (`make budget`, from the same run's values and the model's sweeps) sums the corner, temperature, supply, amplitude and mismatch terms of the frequency error within a burst, at the conditions of `doc/conditions.toml` (10 mV supply change, 1 C and 5% tail change). Their root-sum-square is 0.75 MHz, within the 1 MHz main figure, and their worst-case sum is 1.29 MHz, over it, led by the pushing step (0.58 MHz) and the supply step (0.44 MHz). `signoff/pending` lists the worst-case sum.
 
-The device_stress row reads node voltages at fast, 1.32 V, in the code that the calibration picks and in code 0 (every bank switch off), against the 1.65 V VGS maximum of sg13_lv devices in the SG13G2 Process Specification (sections 2.1 and 2.2). The gate-bulk voltage of the cross-coupled pair, whose gate swings above vdd over the substrate, is the largest. With the tail mirror at a ratio of 55 it reached 1.718 V. The mirror input MI in bias is now 1.25 um wide against the tail's 55 fingers of 1 um (ratio 44, 2.2 mA), which gives 1.642 V. The largest gate-source, gate-drain and drain-source voltages are then 1.571, 1.568 and 1.358 V (`doc/stress.rst`).
+The device_stress row reads node voltages at fast, 1.32 V, in the code that the calibration picks and in code 0 (every bank switch off), against the 1.65 V VGS maximum of sg13_lv devices in the SG13G2 Process Specification (sections 2.1 and 2.2). Its largest figure is the gate-bulk voltage of the cross-coupled pair, whose gate swings above vdd over the substrate, and the tail ratio of 44 holds it below the rating (`doc/stress.rst`).
 
 The core's own configuration, `signoff run signoff/core.toml` (kind analog), gives SIGNOFF PASS on this revision: zero DRC errors, an LVS match, and core_settle, the frequency error of the core 100 ns after enable with an ideal tail reference and ideal gate taps, at most 0.037 MHz (tt, tune 0.6 V) against 1 MHz on the extracted core at the three corners. Its note "decks with kit devices that are in no layout: core (24)" counts the 24 devices into which `layout/merge_fingers.py` merges Magic's 851 fingers.
 
