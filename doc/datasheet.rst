@@ -149,8 +149,7 @@ conditions above (``theta_tank/budget.py``).
 The root-sum-square of the terms is within the 1 MHz main figure, and their
 worst-case sum is over it. The amplitude term is the 60% to 100% pushing step
 scaled to the stated 5% tail change, and the supply term the supply pushing
-just after a step at the stated 10 mV. Where the tail current and the supply
-are held tighter within a burst, the worst-case sum falls with them.
+just after a step at the stated 10 mV.
 
 Area
 ----
