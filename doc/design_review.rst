@@ -178,8 +178,8 @@ and the model was reviewed against the specification and the lock (P1 to P5).
      - serious
      - The tap capacitors sit between each tap and vss, so a fast supply
        step does not reach the varactor gates (``doc/supply.rst``). The same
-       bench then gives 29 to 46 MHz/V just after the step and 33 to 37 MHz/V
-       once the taps have settled.
+       bench then gives 29 to 46 MHz/V 70 to 90 ns after the step and 33 to
+       37 MHz/V once the taps have settled.
      - Rows supply_step and supply_settled (50 MHz/V, binding since P10) on
        the supply bench at every corner; pytest on a run with a known answer; the review
        of the mend below.

@@ -17,7 +17,7 @@ against the 17 pF of the tap, so the taps move by about 14% of the step at once
 towards their share of the step (0.04 to 0.24) with time constants of up to
 about 80 us at the slow corner. The center taps stay at the tune voltage. With
 the taps held by 0.4 nF each, the step figure at tt falls from 40.0 to
-12.5 MHz/V, so about two thirds of what is left just after the step is this
+12.5 MHz/V, so about two thirds of what is left 70 ns after the step is this
 charge sharing, and the rest is the dependence of the rest of the tank on vdd.
 A smaller share would need tap capacitors large against 3 pF, which the area
 of the divider does not allow. Once the taps have settled, the divider's share
@@ -80,8 +80,10 @@ in the code that ``benches/select_code.spice`` picks, with the supply through
      - Window before the step
    * - 67 ns
      - The supply source steps by -20 mV with a 100 ps edge
+   * - 67 to 159 ns
+     - Excursion windows, 10 ns long and 1 ns apart
    * - 137 to 157 ns
-     - Window just after the step
+     - Window after the step
    * - 160 ns
      - en falls
    * - 160 ns to 700 us
@@ -95,15 +97,24 @@ in the code that ``benches/select_code.spice`` picks, with the supply through
 Frequency comes from the zero crossings of the tank voltage over each 20 ns
 window, and the supply from the mean of vddpin over the same window.
 supply.step_mhz_per_v is the magnitude of the change from the window before
-the step to the window just after it, per volt of vddpin, and
-supply.settled_mhz_per_v the same for the settled window. The window just
-after the step starts 70 ns after it, when the varactor gate nodes have
+the step to the window after it, per volt of vddpin, and
+supply.settled_mhz_per_v the same for the settled window. The window after
+the step starts 70 ns after it, when the varactor gate nodes have
 recovered from the step coupled through the tank and the string has not yet
 moved the taps. The recovery has a time constant of about 11 ns at the slow
 corner, and a window from 30 ns, as first used, read 45.6 MHz/V where the
 level reached after 100 ns is 38.6 MHz/V. The post fails unless each tap has
 less than 1% of its change still to come at the second enable, which it takes
 from three samples over the last quarter of the quiet interval.
+
+supply.excursion_mhz_per_v is the largest magnitude of the change from the
+window before the step to a 10 ns window, per volt of the same step of vddpin.
+The windows start at the middle of the step's edge and slide by 1 ns until
+the last one ends 1 ns before en falls. They are placed from the measured
+step, so the figure does not move with the run's time grid, and each takes
+its frequency from its own zero crossings as the other windows do. The post
+also prints the signed change (df_excursion_mhz) and the start of its window
+after the step (excursion_at_ns).
 
 The quiet interval is simulated with steps of up to 1 us. While the
 oscillator runs, two pulse sources with a pulse count set a breakpoint every
@@ -231,12 +242,13 @@ The settled figure is 4 to 7 MHz/V higher than at the ratio of 55, and its
 share of that change between the smaller swing and the pair's lower gm was
 not separated. Both supply rows stay within their 50 MHz/V.
 
-In every case the frequency falls with the supply. Just after the step the
+In every case the frequency falls with the supply. 70 ns after the step the
 mended divider leaves 29 to 46 MHz/V, five to six times less than before, and
 the settled figure is unchanged within 0.2 MHz/V, as it must be, since the
 taps settle to the same share of vdd. A droop of 3 mV during a burst now
-moves the frequency by at most 0.14 MHz at once and 0.11 MHz once the taps
-follow, against 0.72 MHz before.
+moves the frequency by at most 0.14 MHz 70 ns later and 0.11 MHz once the
+taps follow, against 0.72 MHz before. The excursion before that is larger
+(Excursion after the step).
 
 tap_drift compares the settled frequency with the taps as drawn and with the
 taps held at their DC value. With the tap capacitors on vdd it held mostly
@@ -252,3 +264,45 @@ noise of the four pairs, which is that of the pair on g0, strapped to vss
 with no tap capacitor (1.20e-16 V2/Hz at 1 MHz in both runs). The pairs on
 the mended taps g1 to g3 fell from 1.076 to 1.080e-16 V2/Hz to 1.068 to
 1.078e-16 V2/Hz.
+
+Excursion after the step
+------------------------
+
+The supply_excursion row (stretch, at most 50 MHz/V) reads the largest change
+over the 10 ns windows. Each figure below comes from ``signoff sim
+signoff/theta_tank.toml supply --corner CORNER`` on the extracted core, with
+the gate_divider and buffer schematics, at the tail ratio of 44.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - excursion_mhz_per_v, MHz/V
+     - 115.4
+     - 156.5
+     - 77.1
+   * - df_excursion_mhz, MHz
+     - -2.31
+     - -3.13
+     - -1.54
+   * - excursion_at_ns, ns
+     - 1
+     - 1
+     - 1
+   * - step_mhz_per_v, MHz/V
+     - 41.0
+     - 47.9
+     - 29.5
+   * - settled_mhz_per_v, MHz/V
+     - 43.5
+     - 41.2
+     - 37.3
+
+At every corner the largest change is in the window from 1 to 11 ns after the
+step, 2.6 to 3.3 times the level 70 ns later, and the frequency falls with the
+supply there too. A droop of 3 mV during a burst moves the frequency by up to
+0.47 MHz within the first 11 ns. The row misses at every corner, so it stays
+a stretch row until it is met everywhere.

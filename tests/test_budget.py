@@ -4,6 +4,7 @@ import pytest
 
 from theta_tank import budget
 from theta_tank.budget import BudgetError
+from theta_tank.values import TableError
 
 VALUES = "tests/cases/budget_values.csv"
 SWEEPS = "tests/cases/budget_sweeps.csv"
@@ -23,17 +24,18 @@ CONDITIONS = "tests/cases/budget_conditions.toml"
 # at -20, 27 and 85 C. The codes not picked drift 0.2 MHz/C. The worst is 0.12 MHz/C at fast
 # from -20 to 27 C, and 0.12 x 2 C = 0.24 MHz.
 #
-# supply: the largest |supply_step| is 20 MHz/V (slow, given as -20), and 20 x 0.01 = 0.2 MHz.
+# supply: the largest supply_excursion is 50 MHz/V (slow), and 50 x 0.01 = 0.5 MHz. supply_step,
+# the level 70 ns after the step (20 MHz/V at slow, given as -20), is not a term.
 #
 # amplitude: the largest pushing is 4.0 MHz (slow), and 4.0 x 5/40 = 0.5 MHz.
 #
 # mismatch: the samples 3, 5 and 4 MHz have a mean of 4 and a sample variance of
 # (1 + 1 + 0)/2 = 1, so sigma is 1 MHz, and 3 x 1 x 5/40 = 0.375 MHz.
 #
-# worst-case sum: 0.05 + 0.24 + 0.2 + 0.5 + 0.375 = 1.365 MHz, over 1 MHz.
-# root-sum-square: sqrt(0.0025 + 0.0576 + 0.04 + 0.25 + 0.140625) = sqrt(0.490725) = 0.70052 MHz.
+# worst-case sum: 0.05 + 0.24 + 0.5 + 0.5 + 0.375 = 1.665 MHz, over 1 MHz.
+# root-sum-square: sqrt(0.0025 + 0.0576 + 0.25 + 0.25 + 0.140625) = sqrt(0.700725) = 0.83709 MHz.
 # growth_error: 6.0 MHz at slow vtune=1.1.
-EXPECTED = {"corner": 0.05, "temperature": 0.24, "supply": 0.2, "amplitude": 0.5, "mismatch": 0.375}
+EXPECTED = {"corner": 0.05, "temperature": 0.24, "supply": 0.5, "amplitude": 0.5, "mismatch": 0.375}
 
 
 def rewrite(tmp_path, case, change):
@@ -54,6 +56,8 @@ def test_terms():
     for name, mhz in EXPECTED.items():
         assert terms[name].mhz == pytest.approx(mhz, rel=1e-9), name
     assert terms["corner"].source == "extracted core"
+    assert terms["supply"].basis == "supply_excursion 50 MHz/V at slow, x 0.01 V"
+    assert terms["supply"].source == "extracted core"
     assert terms["temperature"].source == "model"
     assert "fast code 1, -20 to 27 C" in terms["temperature"].basis
     assert growth.value == 6.0 and growth.where == "slow vtune=1.1"
@@ -63,9 +67,9 @@ def test_terms():
 def test_sums():
     terms, _, _ = budget.budget(VALUES, SWEEPS, CONDITIONS)
     worst, rss = budget.sums(terms)
-    assert worst == pytest.approx(1.365, rel=1e-9)
-    assert rss == pytest.approx(math.sqrt(0.490725), rel=1e-9)
-    assert rss == pytest.approx(0.70052, abs=1e-5)
+    assert worst == pytest.approx(1.665, rel=1e-9)
+    assert rss == pytest.approx(math.sqrt(0.700725), rel=1e-9)
+    assert rss == pytest.approx(0.83709, abs=1e-5)
 
 
 def test_worst_in_either_order(tmp_path):
@@ -83,17 +87,24 @@ def test_printed_table(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "worst-case sum   over 1 MHz" in printed
     assert "root-sum-square  within 1 MHz" in printed
-    assert "0.701" in printed and "1.365" in printed
+    assert "0.837" in printed and "1.665" in printed
+    assert "supply_excursion 50 MHz/V at slow" in printed
     assert "not within the burst after 100 ns" in printed
     written = rst.read_text()
     assert written.startswith(".. table:: Frequency error within a burst")
-    assert "1.365" in written and "6 MHz at slow vtune=1.1" in written
+    assert "1.665" in written and "6 MHz at slow vtune=1.1" in written
 
 
 def test_missing_row(tmp_path):
-    values = rewrite(tmp_path, VALUES, lambda lines: [line for line in lines if not line.startswith("supply_step")])
-    with pytest.raises(BudgetError, match=r"budget_values.csv: row supply_step missing"):
+    values = rewrite(tmp_path, VALUES, lambda lines: [line for line in lines if not line.startswith("supply_excursion")])
+    with pytest.raises(BudgetError, match=r"budget_values.csv: row supply_excursion missing"):
         budget.budget(values, SWEEPS, CONDITIONS)
+
+
+def test_supply_step_is_no_term(tmp_path):
+    values = rewrite(tmp_path, VALUES, lambda lines: [line for line in lines if not line.startswith("supply_step")])
+    terms, _, _ = budget.budget(values, SWEEPS, CONDITIONS)
+    assert terms["supply"].mhz == pytest.approx(0.5, rel=1e-9)
 
 
 def test_missing_corner(tmp_path):
@@ -106,6 +117,7 @@ def test_missing_corner(tmp_path):
     ("pushing,tt,2.0,MHz", "line 9: garbled line"),
     ("pushing,tt,2.O,MHz,schematic", "line 9: value '2.O' is not a number"),
     ("pushing,tt,nan,MHz,schematic", "line 9: value is nan, not a finite number"),
+    ("pushing,tt,-inf,MHz,schematic", "line 9: value is -inf, not a finite number"),
     ("pushing,typical,2.0,MHz,schematic", "line 9: unknown corner 'typical'"),
     ("pushing,tt vtune,2.0,MHz,schematic", "line 9: setting 'vtune' is not name=value"),
     ("pushing,tt,2.0,MHz,drawn", "line 9: netlist 'drawn' is not one of"),
@@ -113,7 +125,7 @@ def test_missing_corner(tmp_path):
 def test_garbled_value_line(tmp_path, line, message):
     values = rewrite(tmp_path, VALUES, lambda lines: [line if number == 8 else text
                                                       for number, text in enumerate(lines)])
-    with pytest.raises(BudgetError, match=f"budget_values.csv, {message}"):
+    with pytest.raises(TableError, match=f"budget_values.csv, {message}"):
         budget.budget(values, SWEEPS, CONDITIONS)
 
 
@@ -127,7 +139,7 @@ def test_garbled_value_line(tmp_path, line, message):
 def test_garbled_sweep_line(tmp_path, line, message):
     sweeps = rewrite(tmp_path, SWEEPS, lambda lines: [line if number == 9 else text
                                                       for number, text in enumerate(lines)])
-    with pytest.raises(BudgetError, match=f"budget_sweeps.csv, {message}"):
+    with pytest.raises(TableError, match=f"budget_sweeps.csv, {message}"):
         budget.budget(VALUES, sweeps, CONDITIONS)
 
 
@@ -140,7 +152,7 @@ def test_mixed_units(tmp_path):
 
 def test_wrong_unit(tmp_path):
     values = rewrite(tmp_path, VALUES, lambda lines: [line.replace("MHz/V", "MHz") for line in lines])
-    with pytest.raises(BudgetError, match="line 6: supply_step in MHz, expected MHz/V"):
+    with pytest.raises(BudgetError, match="line 18: supply_excursion in MHz, expected MHz/V"):
         budget.budget(values, SWEEPS, CONDITIONS)
 
 

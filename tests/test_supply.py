@@ -25,18 +25,23 @@ def run_time():
 
 
 def write_supply(folder, step=-20e-3, df_step=-4e6, df_settled=-1e6, rest=(0.0, 0.0, 0.0),
-                 step_at=T_STEP, off_at=T_OFF, bursts=2, columns=None):
+                 step_at=T_STEP, off_at=T_OFF, bursts=2, columns=None, dropout=None):
     """A run with a known answer.
 
-    The frequency first swings by 2 * df_step while the gate nodes recover, then holds
-    at df_step, and the second burst runs at df_settled. Each tap follows vddpin with one
+    While the gate nodes recover, the frequency swings by 1.5 * df_step for 5 ns after the
+    step, by 2 * df_step from 5 to 15 ns and by 1.5 * df_step again to 25 ns, so that the
+    one 10 ns window wholly within the peak starts 5 ns after the step. It then holds at
+    df_step, and the second burst runs at df_settled. Each tap follows vddpin with one
     time constant, chosen so that the given share of its change is still to come at the
-    second enable.
+    second enable. A dropout (start and stop after the step) silences the tank.
     """
     time = run_time()
-    tank = tone(time, [(0.0, F0, 0.4), (step_at, F0 + 2 * df_step, 0.4),
-                       (step_at + 20e-9, F0 + df_step, 0.4), (off_at + 2e-9, F0, 0.0),
-                       (T_AGAIN, F0 + df_settled, 0.4)])
+    segments = [(0.0, F0, 0.4), (step_at, F0 + 1.5 * df_step, 0.4), (step_at + 5e-9, F0 + 2 * df_step, 0.4),
+                (step_at + 15e-9, F0 + 1.5 * df_step, 0.4), (step_at + 25e-9, F0 + df_step, 0.4),
+                (off_at + 2e-9, F0, 0.0), (T_AGAIN, F0 + df_settled, 0.4)]
+    if dropout:
+        segments += [(step_at + dropout[0], F0 + df_step, 0.0), (step_at + dropout[1], F0 + df_step, 0.4)]
+    tank = tone(time, sorted(segments))
     edges = [(T_ON, 0.0, VDD), (off_at, 0.0, -VDD)] + [(T_AGAIN, 0.0, VDD)] * (bursts - 1)
     enable = sum(ramp(time, middle, low, high) for middle, low, high in edges)
     vddpin = VDD + ramp(time, step_at, 0.0, step) - LOADED * enable / VDD
@@ -60,9 +65,14 @@ def assert_fails(result, message):
 def test_supply(tmp_path):
     write_supply(tmp_path)
     result = figures(run_post("supply", tmp_path))
-    assert list(result) == ["step_mhz_per_v", "settled_mhz_per_v", "df_step_mhz", "df_settled_mhz",
+    assert list(result) == ["excursion_mhz_per_v", "step_mhz_per_v", "settled_mhz_per_v",
+                            "df_excursion_mhz", "excursion_at_ns", "df_step_mhz", "df_settled_mhz",
                             "step_mv", "settled_step_mv", "f_before_ghz", "tap_residual_pct",
                             "t_step_ns"]
+    # the excursion is 2 x 4 MHz for 20 mV, in the window from 5 to 15 ns after the step
+    assert result["excursion_mhz_per_v"] == pytest.approx(400.0, abs=1.0)
+    assert result["df_excursion_mhz"] == pytest.approx(-8.0, abs=0.02)
+    assert result["excursion_at_ns"] == pytest.approx(5.0, abs=0.01)
     assert result["step_mhz_per_v"] == pytest.approx(200.0, abs=1.0)
     assert result["settled_mhz_per_v"] == pytest.approx(50.0, abs=1.0)
     assert result["df_step_mhz"] == pytest.approx(-4.0, abs=0.02)
@@ -78,10 +88,51 @@ def test_supply_rising_step(tmp_path):
     """A step up with the frequency rising gives the same magnitudes."""
     write_supply(tmp_path, step=10e-3, df_step=3e6, df_settled=0.2e6)
     result = supply.figures(tmp_path)
+    assert result["excursion_mhz_per_v"] == pytest.approx(600.0, abs=2.0)
+    assert result["df_excursion_mhz"] == pytest.approx(6.0, abs=0.02)
+    assert result["excursion_at_ns"] == pytest.approx(5.0, abs=0.01)
     assert result["step_mhz_per_v"] == pytest.approx(300.0, abs=2.0)
     assert result["settled_mhz_per_v"] == pytest.approx(20.0, abs=2.0)
     assert result["df_step_mhz"] == pytest.approx(3.0, abs=0.02)
     assert result["step_mv"] == pytest.approx(10.0, abs=0.01)
+
+
+@pytest.mark.parametrize("shift", [0.3e-9, 0.65e-9])
+def test_supply_excursion_follows_the_step(tmp_path, shift):
+    """A step that falls between two nanoseconds of the run gives the same excursion."""
+    write_supply(tmp_path, step_at=T_STEP + shift)
+    result = supply.figures(tmp_path)
+    assert result["excursion_mhz_per_v"] == pytest.approx(400.0, abs=1.0)
+    assert result["excursion_at_ns"] == pytest.approx(5.0, abs=0.01)
+    assert result["t_step_ns"] == pytest.approx((T_STEP + shift) * 1e9, abs=0.01)
+
+
+def test_supply_excursion_windows():
+    """10 ns windows 1 ns apart from the step, the last ending 1 ns before enable falls."""
+    windows = supply.excursion_windows(T_STEP, T_OFF)
+    starts = np.array([start for start, _ in windows])
+    assert starts[0] == T_STEP
+    assert np.diff(starts) == pytest.approx(1e-9, abs=1e-15)
+    assert all(stop - start == pytest.approx(10e-9, abs=1e-15) for start, stop in windows)
+    assert windows[-1][1] <= T_OFF - 1e-9 < windows[-1][1] + 1e-9
+
+
+def test_supply_excursion_without_a_tone(tmp_path):
+    """A window after the step in which the tank is silent fails the run, not the window."""
+    write_supply(tmp_path, dropout=(30e-9, 42e-9))
+    assert_fails(run_post("supply", tmp_path), "rising zero crossings in")
+
+
+def test_supply_excursion_not_finite(tmp_path):
+    write_supply(tmp_path)
+    path = tmp_path / "supply.dat"
+    lines = path.read_text().splitlines()
+    number = next(index for index, line in enumerate(lines[1:], 1) if float(line.split()[0]) > T_STEP + 8e-9)
+    fields = lines[number].split()
+    fields[1] = "nan"
+    lines[number] = "  ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(run_post("supply", tmp_path), f"supply.dat, line {number + 1}: value is not finite")
 
 
 def test_supply_taps_not_settled(tmp_path):

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from theta_tank.values import HEADER, TableError, read_values
+
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "slow", "fast"]
 TUNES = "0.1,1.1"
@@ -30,13 +32,17 @@ def main(arguments):
         if result.returncode not in (0, 1) or not table.is_file():
             print(f"error: {log}: signoff sim exited with {result.returncode}", file=sys.stderr)
             return 1
-        shutil.copy(table, output / f"pushing_{corner}.csv")
-        with table.open() as handle:
-            rows += [(row["row"], row["where"], row["value"], row["unit"], row["netlist"])
-                     for row in csv.DictReader(handle) if row["row"] == "pushing"]
+        kept = output / f"pushing_{corner}.csv"
+        shutil.copy(table, kept)
+        try:
+            rows += [(line.row, line.where, line.value, line.unit, line.netlist)
+                     for line in read_values(kept) if line.row == "pushing"]
+        except TableError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
     with (output / "results.csv").open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["row", "where", "value", "unit", "netlist"])
+        writer.writerow(HEADER)
         writer.writerows(rows)
     print((output / "results.csv").read_text())
     return 0

@@ -1,5 +1,4 @@
 import argparse
-import csv
 import math
 import sys
 import tomllib
@@ -9,9 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from theta_tank.calibration import CalibrationError, calibrate_curves
+from theta_tank.values import TableError, number, read_table
+from theta_tank.values import read_values as value_lines
 
 CORNERS = ("tt", "slow", "fast")
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SWEEPS_HEADER = ["corner", "temp_c", "code", "tune_v", "frequency_hz"]
 CONDITIONS = ("supply_step_v", "temperature_change_c", "tail_change_pct")
 # signoff marks a row schematic when any listed cell is; the models configuration
@@ -29,46 +29,8 @@ Figure = namedtuple("Figure", "value where corner sample netlist line")
 Term = namedtuple("Term", "name basis source mhz")
 
 
-class BudgetError(Exception):
-    pass
-
-
-def read_table(path, header, optional=()):
-    """Non-blank lines of a CSV file with exactly the given header, as (line number, fields).
-
-    Only the columns named in optional may be empty.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise BudgetError(f"{path}: no such file")
-    with open(path, newline="") as stream:
-        # a generated table may open with comment lines that name its generator
-        reader = csv.reader(stream)
-        first = next(reader, [])
-        while first and first[0].startswith("#"):
-            first = next(reader, [])
-        if [field.strip() for field in first] != header:
-            raise BudgetError(f"{path}, line 1: header is {','.join(first)!r}, expected {','.join(header)!r}")
-        lines = []
-        for fields in reader:
-            if not any(field.strip() for field in fields):
-                continue
-            fields = [field.strip() for field in fields]
-            empty = [name for name, field in zip(header, fields) if not field and name not in optional]
-            if len(fields) != len(header) or empty:
-                raise BudgetError(f"{path}, line {reader.line_num}: garbled line {','.join(fields)!r}")
-            lines.append((reader.line_num, fields))
-    return lines
-
-
-def number(path, line, text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BudgetError(f"{path}, line {line}: {what} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise BudgetError(f"{path}, line {line}: {what} is {text}, not a finite number")
-    return value
+class BudgetError(TableError):
+    """An input of the budget that is out of shape."""
 
 
 def known_corner(path, line, corner):
@@ -96,7 +58,7 @@ def parse_where(path, line, where):
 def read_values(path):
     """Every line of signoff's values table, as lists of Figure by row, with the unit of each row."""
     rows, units, places = {}, {}, set()
-    for line, (row, where, value, unit, netlist) in read_table(path, VALUES_HEADER, optional=["unit"]):
+    for row, where, value, unit, netlist, line in value_lines(path):
         corner, sample = parse_where(path, line, where)
         if netlist not in NETLISTS:
             raise BudgetError(f"{path}, line {line}: netlist {netlist!r} is not one of {', '.join(NETLISTS)}")
@@ -105,7 +67,7 @@ def read_values(path):
         if units.setdefault(row, unit) != unit:
             raise BudgetError(f"{path}, line {line}: {row} in {unit}, earlier lines in {units[row]}")
         places.add((row, where))
-        figure = Figure(number(path, line, value, "value"), where, corner, sample, NETLISTS[netlist], line)
+        figure = Figure(value, where, corner, sample, NETLISTS[netlist], line)
         rows.setdefault(row, []).append(figure)
     return rows, units
 
@@ -224,9 +186,10 @@ def budget(values_path, sweeps_path, conditions_path):
     add("temperature", f"{slope:.3g} MHz/C at {corner} code {code}, {low:g} to {high:g} C, x {change:g} C",
         "model", slope * change)
 
-    supply = largest(needed(values_path, rows, units, "supply_step", "MHz/V"))
+    # the largest excursion after a step, not the level that it recovers to
+    supply = largest(needed(values_path, rows, units, "supply_excursion", "MHz/V"))
     step = conditions["supply_step_v"]
-    add("supply", f"supply_step {abs(supply.value):.3g} MHz/V at {supply.where}, x {step:g} V",
+    add("supply", f"supply_excursion {abs(supply.value):.3g} MHz/V at {supply.where}, x {step:g} V",
         supply.netlist, abs(supply.value) * step)
 
     pushing = largest(needed(values_path, rows, units, "pushing", "MHz"))
@@ -318,7 +281,7 @@ def main(argv=None):
 
     try:
         terms, growth, conditions = budget(arguments.values, arguments.sweeps, arguments.conditions)
-    except BudgetError as error:
+    except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

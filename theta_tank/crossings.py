@@ -12,6 +12,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from theta_tank.values import TableError, read_values
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGURATION = "records/crossings.toml"
 BENCHES = {"enable": ["vtune=0.6"], "pushing": [], "coverage": [], "idle": ["iref=0"]}
@@ -48,9 +50,7 @@ def simulate(bench, corner, temp, output):
         if result.returncode not in (0, 1) or not table.is_file():
             return [(bench, corner, "run failed", "", "", log.name)]
         shutil.copy(table, kept)
-    with kept.open() as handle:
-        rows = [(bench, corner, row["row"], row["value"], row["unit"], row["netlist"])
-                for row in csv.DictReader(handle)]
+    rows = [(bench, corner, line.row, line.value, line.unit, line.netlist) for line in read_values(kept)]
     return rows or [(bench, corner, "no value", "", "", log.name)]
 
 
@@ -80,6 +80,6 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except CrossingError as error:
+    except (CrossingError, TableError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

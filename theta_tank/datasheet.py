@@ -11,6 +11,8 @@ from matplotlib.figure import Figure
 from theta_tank.calibration import CalibrationError, calibrate_curves
 from theta_tank.measure import GROWTH_WIDTH, SETTLE_START, frequency, step_time, tone_crossings
 from theta_tank.plot import save, traces
+from theta_tank.values import TableError
+from theta_tank.values import read_values as value_lines
 from theta_tank.waveform import MeasurementError, read_waveform
 
 CORNERS = ("tt", "slow", "fast")
@@ -54,16 +56,13 @@ def rows_of(limits, config):
 
 
 def read_values(path):
+    """Value and place of every line of a run's values.csv, by row."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file (run make check first)")
     found = {}
-    with open(path, newline="") as handle:
-        for line, row in enumerate(csv.DictReader(handle), 2):
-            try:
-                found.setdefault(row["row"], []).append((float(row["value"]), row["where"]))
-            except (KeyError, TypeError, ValueError):
-                raise DatasheetError(f"{path}, line {line}: garbled line") from None
+    for line in value_lines(path):
+        found.setdefault(line.row, []).append((line.value, line.where))
     return found
 
 
@@ -261,7 +260,7 @@ def main(argv=None):
         (doc / "datasheet_area.rst").write_text(area_table("build/layout", "build/xschem"))
         plot_enable(args.run, doc / "datasheet_enable.png")
         plot_pushing(args.run, doc / "datasheet_pushing.png")
-    except (DatasheetError, MeasurementError, OSError) as error:
+    except (DatasheetError, TableError, MeasurementError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -17,10 +17,17 @@ SETTLED = 40e-9
 # tens of microseconds, have not moved yet.
 RECOVERY = 70e-9
 
+# The excursion is read over windows of this length, sliding by this much from the step on.
+# They are placed from the measured step, so that the figure follows the circuit and not
+# the run's time grid.
+EXCURSION_WINDOW = 10e-9
+EXCURSION_SLIDE = 1e-9
+
 # A tap is settled when what remains of its change is below this share of the change.
 TAP_RESIDUAL = 0.01
 
-# the window before the step ends this long before the middle of its edge
+# The window before the step ends this long before the middle of its edge, and the last
+# excursion window as long before enable falls.
 EDGE = 1e-9
 
 # The step is looked for from this long after enable, once vddpin has dropped by the enabled
@@ -76,8 +83,24 @@ def tap_residual(time, wave, t_off, t_again):
     return worst
 
 
+def excursion_windows(t_step, t_off):
+    """The windows from the step on, sliding by EXCURSION_SLIDE, that end EDGE before enable falls."""
+    span = t_off - EDGE - EXCURSION_WINDOW - t_step
+    starts = t_step + EXCURSION_SLIDE * np.arange(int(span / EXCURSION_SLIDE + 1e-6) + 1)
+    return [(start, start + EXCURSION_WINDOW) for start in starts]
+
+
+def excursion(time, tank, f_before, t_step, t_off):
+    """Largest frequency change against f_before over the excursion windows, and the start of its window."""
+    windows = excursion_windows(t_step, t_off)
+    changes = np.array([frequency(time, tank, *span) for span in windows]) - f_before
+    worst = int(np.argmax(np.abs(changes)))
+    return changes[worst], windows[worst][0]
+
+
 def figures(directory):
-    """Frequency change per volt of vddpin for a supply step, just after it and settled."""
+    """Frequency change per volt of vddpin for a supply step: its largest excursion, 70 to 90 ns
+    after it, and once the divider taps have settled."""
     wave = read_waveform(directory / "supply.dat", COLUMNS)
     time, tank, supply = wave["time"], wave["tank"], wave["vddpin"]
     t_on, t_off, t_again = enable_edges(time, wave["en"])
@@ -108,18 +131,22 @@ def figures(directory):
 
     f_before = frequency(time, tank, *before)
     f_after = frequency(time, tank, *after)
+    df_excursion, t_excursion = excursion(time, tank, f_before, t_step, t_off)
     f_settled = frequency(time, tank, *settled)
     v_before = time_average(time, supply, *before)
     step = time_average(time, supply, *after) - v_before
     settled_step = time_average(time, supply, *settled) - v_before
     if abs(step) < MIN_STEP or abs(settled_step) < MIN_STEP:
         raise MeasurementError(
-            f"vddpin moves by {step * 1e3:.3g} mV just after the step and by "
+            f"vddpin moves by {step * 1e3:.3g} mV {RECOVERY * 1e9:g} ns after the step and by "
             f"{settled_step * 1e3:.3g} mV settled, at least {MIN_STEP * 1e3:.0f} mV needed")
 
     return {
+        "excursion_mhz_per_v": abs(df_excursion) / abs(step) / 1e6,
         "step_mhz_per_v": abs(f_after - f_before) / abs(step) / 1e6,
         "settled_mhz_per_v": abs(f_settled - f_before) / abs(settled_step) / 1e6,
+        "df_excursion_mhz": df_excursion / 1e6,
+        "excursion_at_ns": (t_excursion - t_step) * 1e9,
         "df_step_mhz": (f_after - f_before) / 1e6,
         "df_settled_mhz": (f_settled - f_before) / 1e6,
         "step_mv": step * 1e3,

@@ -14,6 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from theta_tank import netlist
+from theta_tank.values import TableError, read_values
 
 ROOT = Path(__file__).resolve().parents[1]
 LINKED = ["benches", "spice", "theta_tank"]
@@ -87,14 +88,10 @@ def simulate(folder, bench, corner):
         if result.returncode not in (0, 1) or not table.is_file():
             raise SweepError(f"{log}: signoff sim exited with {result.returncode}")
         shutil.copy(table, kept)
-    table = kept
-    rows = {}
-    with table.open() as handle:
-        for row in csv.DictReader(handle):
-            rows[row["row"]] = float(row["value"])
+    rows = {line.row: line.value for line in read_values(kept)}
     missing = [name for name in BENCHES[bench] if name not in rows]
     if missing:
-        raise SweepError(f"{table}: no value for {', '.join(missing)}")
+        raise SweepError(f"{kept}: no value for {', '.join(missing)}")
     return {name: rows[name] for name in BENCHES[bench]}
 
 
@@ -141,6 +138,6 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except SweepError as error:
+    except (SweepError, TableError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

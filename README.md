@@ -73,12 +73,15 @@ The project adds rows of its own:
 | ctap_reduction (stretch) | at least 2 | 0.77, missed | slow | extracted core |
 | growth_error (stretch), error over 2 ns windows once past half of final amplitude | at most 1 MHz | 6.41 MHz, missed | tt, tune 1.1 V | extracted core |
 | settle_time, enable to the last 2 ns window more than 1 MHz from final | at most 80 ns | 16 ns | tt, tune 1.1 V | extracted core |
-| supply_step, supply pushing just after a 20 mV step | at most 50 MHz/V | 47.9 MHz/V | slow | extracted core |
+| supply_step, supply pushing 70 to 90 ns after a 20 mV step | at most 50 MHz/V | 47.9 MHz/V | slow | extracted core |
 | supply_settled, supply pushing once the divider taps have settled | at most 50 MHz/V | 43.5 MHz/V | tt | extracted core |
+| supply_excursion (stretch), largest supply pushing over 10 ns windows after the step | at most 50 MHz/V | 156 MHz/V, missed | slow, from `signoff sim` | extracted core |
+
+supply_excursion was added after that run. Its figures come from `signoff sim signoff/theta_tank.toml supply --corner CORNER` on this revision, which gives 115.4, 156.5 and 77.1 MHz/V at tt, slow and fast, each in the window from 1 to 11 ns after the step. The same runs give supply_step and supply_settled as in the table.
 
 Every enabled bench picks its code by the calibration rule (`doc/datasheet.rst`, Coarse bands), which picks code 1 at tt, 0 at slow and 3 at fast at -20, 27 and 85 C.
 
-The error budget (`make budget`, from the same run's values and the model's sweeps) sums the corner, temperature, supply, amplitude and mismatch terms of the frequency error within a burst, at the conditions of `doc/conditions.toml` (10 mV supply change, 1 C and 5% tail change). Their root-sum-square is 0.78 MHz, within the 1 MHz main figure, and their worst-case sum is 1.33 MHz, over it, led by the pushing step (0.60 MHz) and the supply step (0.48 MHz). `signoff/pending` lists the worst-case sum.
+The error budget (`make budget`, from the same run's values and the model's sweeps) sums the corner, temperature, supply, amplitude and mismatch terms of the frequency error within a burst, at the conditions of `doc/conditions.toml` (10 mV supply change, 1 C and 5% tail change). Its supply term is the supply excursion (supply_excursion) at 10 mV. The budget of the run above still took supply_step's level 70 to 90 ns after the step (0.48 MHz) and gave a root-sum-square of 0.78 MHz and a worst-case sum of 1.33 MHz. With the excursion of the runs above the supply term alone is 1.15 to 1.56 MHz, so both sums exceed the 1 MHz main figure. `signoff/pending` lists the budget.
 
 The device_stress row reads node voltages at fast, 1.32 V, in the code that the calibration picks and in code 0 (every bank switch off), against the 1.65 V VGS maximum of sg13_lv devices in the SG13G2 Process Specification (sections 2.1 and 2.2). Its largest figure is the gate-bulk voltage of the cross-coupled pair, whose gate swings above vdd over the substrate, and the tail ratio of 44 holds it below the rating (`doc/stress.rst`).
 
@@ -135,7 +138,7 @@ Each bench is a plain ngspice deck in `benches/` on the whole circuit (`spice/th
 | noise | Leeson estimate of phase noise at 1 MHz, with the FM noise of the varactor bias nodes |
 | ctap | pushing with the chosen center-tap capacitor and with 15 pF added |
 | drift | settled frequency and pushing with the divider taps as drawn and held at their DC value |
-| supply | frequency change per volt of a 20 mV supply step during the burst, just after it and with the divider taps settled (one run with the oscillator off for 700 us between two bursts, and a random current step at each enable in place of noise) |
+| supply | frequency change per volt of a 20 mV supply step during the burst: the largest over 10 ns windows sliding 1 ns from the step to the end of the burst, in the window 70 to 90 ns after it, and with the divider taps settled (one run with the oscillator off for 700 us between two bursts, and a random current step at each enable in place of noise) |
 | cv | C-V of varactor_pair, and the large-signal tuning curve of the four pairs (leaf schematic) |
 | stress | largest gate-source, gate-drain, drain-source and gate-bulk voltage of each thin-oxide device of the core and buffer, from node voltages |
 | crosscap | large-signal capacitance of the cross-coupled pair against amplitude (leaf schematic, not in CI, no row) |
