@@ -10,7 +10,7 @@ GENERATED := build/core/core.spice build/core/loads.spice $(CORE_LEAVES:%=build/
 LAYOUT_SCRIPTS := $(filter-out layout/bias.tcl,$(wildcard layout/*.tcl))
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all netlists layout extract model lines record line-modes sweeps budget python enable termination crosscap crossings band-pushing range-record test check clean
+.PHONY: all netlists layout extract model lines return record line-modes sweeps budget python enable termination crosscap crossings band-pushing range-record test check clean
 
 all: netlists layout extract model lines
 
@@ -41,10 +41,11 @@ layout: build/layout/core.gds build/layout/bias.gds
 
 build/layout/core.gds: $(LAYOUT_SCRIPTS) layout/mark_resistors.py
 	@mkdir -p build/layout
-	rm -f build/layout/*.mag build/layout/tank_lines.txt
+	rm -f build/layout/*.mag build/layout/tank_lines.txt build/layout/return_paths.txt
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl >core.log 2>&1 </dev/null
 	@test -s $@ || { echo "Magic wrote no core GDS; see build/layout/core.log" >&2; exit 1; }
 	@test -s build/layout/tank_lines.txt || { echo "Magic wrote no tank_lines.txt; see build/layout/core.log" >&2; exit 1; }
+	@test -s build/layout/return_paths.txt || { echo "Magic wrote no return_paths.txt; see build/layout/core.log" >&2; exit 1; }
 	$${PYTHON_EXE:-python3} layout/mark_resistors.py $@
 
 build/layout/bias.gds: layout/bias.tcl layout/mark_resistors.py
@@ -82,6 +83,13 @@ build/lines/lines.spice build/lines/network.spice &: build/layout/core.gds layou
 # the extracted core with each block on its own tap, for the segment network in the lines benches
 build/lines/core_blocks.spice: build/extracted/core_merged.spice theta_tank/blocks.py
 	$(PYTHON) -m theta_tank.blocks build/extracted/core_merged.spice $@
+
+# the tail current's return: the resistance of vss from M3's sources to the vss ports, the drop
+# at the tail current, and the current density of the tail and supply paths against the kit's rule
+return: build/layout/core.gds python
+	@mkdir -p build/return
+	$${PYTHON_EXE:-python3} layout/net_shapes.py build/layout/core.gds build/layout/return_paths.txt build/return/shapes.txt
+	$(PYTHON) -m theta_tank.current_paths build/layout/return_paths.txt build/return/shapes.txt
 
 # the tank lines' record: the block weights from the extracted core at tt, the lumped element
 # reduced again with them, then the lumped element against the segment network at every corner

@@ -299,3 +299,38 @@ one log, and a note on stderr landed in the middle of an echoed line
 ("c 2.2202Note: ..."), so that figure was unreadable. The model bench now
 writes each deck's stderr to a file of its own, reads its figures from
 stdout alone and still looks for errors in both.
+
+Tail mirror units of two widths
+-------------------------------
+
+MI in bias was widened to one finger of 1.25 um for the ratio of 44, while
+M3 kept its 55 fingers of 1 um, so the two devices' fingers differed in
+width and the narrow-width effect set the ratio. With 50 uA into MI and M3's
+drain at MI's voltage, the kit's models gave 2.140, 2.122 and 2.158 mA at
+tt, ss and ff where 2.2 mA was meant. M3 is now 44 fingers of 1.25 um, MI's
+finger, which gives 2.200 mA at all three (``doc/layout.rst``, Matching).
+
+Tail current through the substrate-tie rings
+--------------------------------------------
+
+The drawn core first returned the 2.2 mA of the tail through the middle ring
+of the cross pair, 0.28 um of Metal1 with no Via1, down the tail ring's
+sides and through the bank's two 0.8 um Metal2 rails to one vss port at the
+bottom left corner. ``make return`` on that layout gives 7.75 ohm from M3's
+sources to the port, 17.1 mV at 2.2 mA, and 1.09 to 1.11 mA in the ring's
+0.28 um of Metal1, three times the 0.36 mA of the SG13G2 Process
+Specification, section 2.15. No row saw it, because the extraction holds
+capacitance only. The sources now feed a Metal2 strap and a Metal4 plane,
+and a band of Metal2 to Metal5 carries the current to vss ports on both
+side edges, which gives 0.340 ohm and at most 0.108 mA in the ring
+(``doc/layout.rst``, Tail current return).
+
+pSD of the middle ring at the wider tail fingers
+------------------------------------------------
+
+With M3's fingers at 1.25 um the tail row's diffusion came within 0.25 um of
+the middle substrate-tie ring, and the kit's deck gave 48 errors of pSD.j
+(pSD 0.30 um from an NFET gate) and of Gat.d (GatPoly 0.07 um from Activ).
+The middle ring, shared by the tail ring and the quad ring, now has 0.30 um
+of diffusion in place of 0.36 um and sits 0.02 um higher, and the tail row
+0.05 um lower, which keeps the ring's pSD 0.3 um from the gates of both rows.

@@ -9,11 +9,13 @@ them in batch Magic with the kit's rc file and device generators, writes
 around rppd (``layout/mark_resistors.py``). ``make extract`` takes Magic's
 capacitance-only extraction from ``signoff extract`` and merges the parallel
 fingers of each device into one (``layout/merge_fingers.py``), because a
-transient of the core with all 851 fingers as separate devices ran past ten
-minutes, against about two minutes merged. signoff checks that this netlist
-matches the schematic and holds Magic's capacitance, and simulates it in
-every row. Its note "decks with kit devices that are in no layout: core (24)"
-counts the merged devices.
+transient of the core with every finger as a separate device (851 fingers
+then, 844 now) ran past ten minutes, against about two minutes merged.
+signoff checks that this netlist matches the schematic and holds Magic's
+capacitance, and simulates it in every row. Its note "decks with kit devices
+that are in no layout: core (24)" comes from the merged devices, which no
+layout holds as drawn. The merged netlist has 25 devices, two of which hold
+the dummies of the quad rows and of the tail row, all terminals on vss.
 
 .. image:: core_layout.png
 
@@ -39,7 +41,8 @@ where the schematic is symmetric. From the top:
        gate resistors on the axis
    * - xcross
      - 13.5
-     - The cross-coupled pair as a common-centroid quad, the tail device below
+     - The cross-coupled pair as a common-centroid quad, the tail row below
+       it, and the return band of the tail current to both side edges
    * - xbank
      - 63.0
      - C0P C1P CF C1N C0N in one row, the switches MS1 and MS0 on the axis
@@ -54,7 +57,10 @@ above them. Every block joins its devices to the strips through via stacks.
 A Metal2 vss strip runs along the top and bottom edge of every block and is
 shared by abutted blocks, and each block ties its substrate rings to it.
 Every NMOS group has its own ptap ring, which keeps each N+ area well within
-the 20 um of LU.b.
+the 20 um of LU.b. The core's vss port lies on both side edges at the height
+of the tail row (Metal4, x = -65 to -64 and 64 to 65 um, y = 63.0 to
+67.9 um), where the tail current's return band meets the edges (Tail current
+return below). The level above the core joins vss there, on both sides.
 
 The tune line and the four gate taps run down the axis of the varactor stack
 as vertical Metal4 tracks (tune at x = 0, g0 to g3 at -6, -3, +3 and +6 um),
@@ -74,6 +80,18 @@ Matching
   dummy of two fingers on vss. The gates are cross-coupled with Metal3 risers
   on both halves, and the two tank connections cross on the axis, p on
   Metal5 and n on Metal4.
+- The tail device M3 is 44 fingers of 1.25 um at L = 0.18 um, each finger
+  the size of the one finger of its mirror input MI in the bias cell, so the
+  narrow-width effect is common to both and the ratio is the finger count.
+  With 50 uA into MI and M3's drain at MI's voltage, the kit's models give
+  2.200 mA at tt, ss and ff, where the 55 fingers of 1 um of the first layout
+  gave 2.140, 2.122 and 2.158 mA (plain ngspice operating points of the two
+  devices at 27 C, not kept in the project). The tail row ends in a dummy of
+  two fingers on vss at each end, two gate pitches from the last gate, as the
+  quad rows do. signoff's LVS drops dummies whose terminals all sit on one
+  net, so they have no device in the schematic. MI stays in bias, so M3 and
+  MI share their finger but not their place, and a gradient between the two
+  cells is not matched.
 - The bank capacitors and their bottom-plate bands are mirrored. Each
   switch has an odd finger count, so it is point-symmetric about its centre
   rather than mirrored, and the riser to its right-hand node is 6.4 um longer
@@ -93,19 +111,169 @@ vss and to other nets:
    * - Net
      - Wiring capacitance (fF)
    * - p
-     - 219.1
+     - 222.5
    * - n
-     - 222.7
+     - 229.5
    * - xpair0_ct to xpair3_ct
-     - 126.0 to 127.0
+     - 126.4 to 127.0
    * - xcross_tail
-     - 101.5
+     - 115.7
 
 About 53 fF of each center tap is its coupling to the gate nodes along the
 varactor fingers, and p and n each carry 13.5 fF per pair of coupling to the
 coupling capacitors' top plates, in parallel with them. The schematic had
 estimated 80 fF on each center tap and 62 fF on each tank line (12 fF in each
 pair, 8 fF in the bank and 6 fF in the cross-coupled pair).
+
+The tail row as now drawn, with its return (below), raised the wiring of p
+by 4.2 fF and of n by 5.5 fF (5.4 and 6.7 fF more to vss, less to the tail
+node), where the pair's bottom TopMetal1 band, its stacks and the bottom
+row's drain straps lie near the Metal4 plane and the source strap, and that
+of the tail node by 13.9 fF, whose drain strap lies under the source strap.
+The source strap keeps 0.45 um from the drain straps of the bottom row for
+that reason.
+
+Tail current return
+-------------------
+
+The 2.2 mA of the tail leaves M3's 22 source columns through three Via1 cuts
+each, two on the column and one where it meets the middle ring, into a
+Metal2 source strap of 1.26 um that spans the cell above the tail row. Ten
+Metal3 islands between the tail risers join the strap to a Metal4 plane of
+4.9 um across the whole width. Beyond the tail ring a band of Metal2 to
+Metal5, 3.5 to 6.6 um wide on each layer with via arrays between the layers,
+carries each half of the current 49 um out to the vss port at its edge. M3's
+drain strap lies under the source strap, and the tail risers land on it.
+The ptap rings keep their Metal1, and rows of Via1 join the middle ring and
+the tail ring's sides to the band.
+
+``make return`` measures the paths on the drawn GDS. ``layout/net_shapes.py``
+takes the metal, via and contact shapes of vss, of the tail node and of vdd
+with KLayout, and ``theta_tank/current_paths.py`` solves each metal layer as
+a resistive sheet on a rectilinear grid with cells of at most 0.5 um, with
+one resistor per via cut. The current enters vss at M3's source contacts, an
+equal share per contact, and leaves at the vss ports, which are held at 0 V.
+On the tail node it enters at the pair's source contacts and leaves at M3's
+drain contacts. The return resistance is the current-weighted mean drop at
+the sources over the current. Sheet and via resistances are the typical and
+maximum values of the SG13G2 Process Specification (Rev. 1.2), section 2.13
+(Resistances, Line Width Deltas, Temperature Coefficients) and section 2.14
+(Contact & Via Resistances). The limits are its maximum current densities
+for 11 years at 105 C, section 2.15 (Maximum Current Densities): 1 mA/um of
+Metal1 wider than 0.36 um and 0.36 mA in a narrower line, 2 mA/um of Metal2
+to Metal5 wider than 0.3 um and 0.6 mA in a narrower line, 0.3 mA a contact
+and 0.4 mA a Via1 to Via4 cut. The target prints every line that crosses its
+cut lines and fails when a figure is over its limit or the return is above
+1 ohm. The figures below are from ``make return`` on this revision (drawn
+layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Figure at 2.2 mA
+     - Limit
+   * - Return from M3's sources to the vss ports
+     - 0.340 ohm (0.529 ohm at the maximum sheet and via resistance)
+     - 1 ohm, the aim
+   * - Drop at M3's sources
+     - 0.75 mV mean, 0.82 mV at the worst contact
+     -
+   * - M3's source contacts, 66
+     - 0.033 mA each
+     - 0.3 mA
+   * - Via1 to Via4 of the return
+     - at most 0.025 mA a cut
+     - 0.4 mA
+   * - Source strap, Metal2 1.26 um, at x = -6.4 and 6.4 um
+     - 0.24 mA, 0.19 mA/um
+     - 2 mA/um
+   * - Metal4 plane, 4.9 um, at x = -6.4 and 6.4 um
+     - 0.30 mA, 0.06 mA/um
+     - 2 mA/um
+   * - Band at its inner end, x = -16.6 and 16.6 um
+     - 0.43, 0.07, 0.49 and 0.06 mA on Metal2 to Metal5, at most 0.10 mA/um
+     - 2 mA/um
+   * - Middle ring, Metal1 0.28 um, beyond the tail row
+     - 0.108 mA
+     - 0.36 mA
+   * - Tail ring side, Metal1 0.28 um
+     - 0.026 mA
+     - 0.36 mA
+   * - Bottom ring, Metal1 0.28 um
+     - 0.015 mA
+     - 0.36 mA
+   * - Bank's vss rails, Metal2 0.8 um
+     - below 0.1 uA
+     - 1.6 mA
+   * - Bank's vdd rail, Metal3 1.0 um
+     - the bank logic's leakage
+     - 2 mA
+   * - Tail risers, 11 of Metal3 0.5 um
+     - 0.19 to 0.21 mA each, at most 0.42 mA/um
+     - 1 mA
+   * - Foot of each tail riser, one Via2 cut
+     - at most 0.21 mA
+     - 0.4 mA
+   * - M3's drain Via1 cuts, 23
+     - at most 0.096 mA
+     - 0.4 mA
+   * - Tail node from the pair's sources to M3's drains
+     - 1.59 ohm, 3.5 mV (3.41 ohm at the maximum)
+     -
+
+The largest local density of vss on any layer is 0.80 mA/um, in Metal1 where
+a source column meets the middle ring. The two halves carry 1.100 mA each.
+The bank's rails join the pair's strips at both ends and carry no tail
+current, and vdd feeds only the bank's static logic.
+
+As first drawn, the tail current left M3's sources through the middle ring,
+0.28 um of Metal1 with no Via1, down the tail ring's sides to the bottom vss
+strip and through the bank's two 0.8 um Metal2 rails to the one vss port at
+the bottom left corner. The same script on that layout gives 7.75 ohm (17.1
+mV at 2.2 mA), 1.09 to 1.11 mA in the middle ring and in each side of the
+tail ring, three times the 0.36 mA of the rule, and 1.32 mA in the bank's
+left rail, 83% of its limit (``doc/design_failures.rst``). The extraction
+holds capacitance only, so no row sees either return's resistance.
+
+With the tail at its full 2.2 mA the rows move as below, each from the run
+named, on the extracted core and bias with gate_divider and buffer as
+schematics. The startup figures before come from the same run on the layout
+before the change, the swing before from the enable run in Bias cell below,
+and the others from the README's run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - Now
+     - Run
+   * - startup, loop gain at tt, slow and fast
+     - 2.288, 2.380, 2.203
+     - 2.328, 2.444, 2.225
+     - ``signoff sim signoff/theta_tank.toml startup --corner tt,slow,fast``
+   * - power at tt, mid tune
+     - 4.49 mW
+     - 4.56 mW
+     - ``signoff sim signoff/theta_tank.toml enable --corner tt --at vtune=0.6``
+   * - swing at tt, mid tune, -20 and 85 C
+     - 533.5 to 555.9 mV
+     - 540.7 to 563.1 mV
+     - the same
+   * - function_typ at tt, mid tune
+     - 0.028 MHz
+     - 0.025 MHz
+     - the same
+   * - device_stress at fast, code 0, -20 C, tune 0.1 V
+     - 1.620 V
+     - 1.628 V
+     - ``signoff sim signoff/theta_tank.toml stress --corner fast --at temp=-20 --at vtune=0.1 --at code_forced=0``
+   * - core_settle, the core alone
+     - 0.032 MHz
+     - 0.031 MHz
+     - ``signoff run signoff/core.toml``, SIGNOFF PASS
+
 
 Tank lines
 ----------

@@ -4,8 +4,8 @@ Core, bank, bias and buffer cells
 The cross_pair cell is the negative resistance of the tank. Two
 sg13_lv_nmos devices are cross-coupled from p to n, their sources share a
 tail node, and the tail device M3 is the output of a mirror whose input MI
-sits in the bias cell. M3 has 55 fingers of 1 um and MI is one device of
-1.25 um, both at L = 0.18 um, so the ratio is 44 and the 50 uA reference
+sits in the bias cell. M3 has 44 fingers of 1.25 um and MI is one finger
+of 1.25 um, both at L = 0.18 um, so the ratio is 44 and the 50 uA reference
 gives 2.2 mA. The tank common mode is vdd through the coil center tap.
 
 The capacitor_bank cell holds the fixed cap_cmim CF between p and n and
@@ -73,11 +73,11 @@ Sizes
    * - cross_pair
      - M1, M2
      - w = 180 um, l = 0.13 um, ng = 72
-     - Loop gain of at least 2.3 at every corner with the 2.2 mA tail. A wider pair enters triode at the swing peaks, and its capacitance then grows with the tail current.
+     - Loop gain of 2.33, 2.44 and 2.22 at tt, slow and fast with the 2.2 mA tail (``signoff sim signoff/theta_tank.toml startup --corner tt,slow,fast``, extracted core). A wider pair enters triode at the swing peaks, and its capacitance then grows with the tail current.
    * - cross_pair
      - M3
-     - w = 55 um, l = 0.18 um, ng = 55
-     - 44 times MI. A longer L leaks more than the 0.4 uA share of the core at fast and 85 C.
+     - w = 55 um, l = 0.18 um, ng = 44
+     - 44 fingers of MI's 1.25 um, so the narrow-width effect is common to both and the ratio is 44. The layout ends the row in two dummy fingers on vss at each end. A longer L leaks more than the 0.4 uA share of the core at fast and 85 C.
    * - capacitor_bank
      - CF
      - 27.55 by 25.4 um (about 1.05 pF)
@@ -403,8 +403,11 @@ Open points
 - The tail currents move with corner because M3 and MT are short and their
   Vds differs from that of the diodes: 2.50 mA at slow and 2.98 mA at fast
   for the core at the ratio of 55, 1.10 to 1.15 mA at slow and 1.68 mA at
-  fast for the buffer. At the ratio of 44 the model's block run gives 1.92 mA
-  at slow and 2.38 mA at fast for the core.
+  fast for the buffer. At the ratio of 44, with M3 still of 55 fingers of
+  1 um, the model's block run gave 1.92 mA at slow and 2.38 mA at fast for
+  the core. M3 now has MI's finger of 1.25 um, which gives 2.8% more at tt
+  than the 1 um fingers with its drain at MI's voltage (``doc/layout.rst``,
+  Matching); the block run was not repeated.
 - The buffer loads are about 420 ohm instead of 400 ohm, for margin on the
   swing at slow.
 - Bit 1 of the bank reaches 1 mV of final 88.7 ns after enable at slow,

@@ -99,6 +99,14 @@ inverter, 1.358 V.
 The row is met with 8 mV to spare. The stress bench runs without mismatch,
 so a draw that raises the swing is not covered.
 
+M3 was later redrawn as 44 fingers of MI's 1.25 um (``doc/layout.rst``,
+Matching). Its 55 fingers of 1 um had given 2 to 3.5% less than 44 times
+MI's current through the narrow-width effect, so the tail now gives its full
+2.2 mA. ``signoff sim signoff/theta_tank.toml stress --corner fast --at
+temp=-20 --at vtune=0.1 --at code_forced=0`` on the extracted core then
+gives 1.628 V gate-bulk on the cross-coupled pair, 22 mV under the rating,
+against 1.620 V with the 55 fingers of 1 um in the run of the README's table.
+
 Other rows
 ----------
 

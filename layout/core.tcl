@@ -121,10 +121,16 @@ core_port nbias metal3 64.0 [expr {$cross_y + 0.2}] 65.0 [expr {$cross_y + 0.8}]
 set pin $core_bank_box(vdd)
 set pin_y [expr {$bank_y + ([lindex $pin 1] + [lindex $pin 3]) / 2.0}]
 core_port vdd metal3 64.0 [expr {$pin_y - 0.5}] 65.0 [expr {$pin_y + 0.5}] 12
-core_port vss metal2 -65.0 0.0 -60.0 2.0 13
+# vss on both edges, where the pair's return band meets them
+set return_top [expr {$cross_y + $cross_pair_return_top}]
+core_port vss metal4 -65.0 $cross_y -64.0 $return_top 13
+core_port vss metal4 64.0 $cross_y 65.0 $return_top 13
 
 # the strips, the blocks' landings and the ports for the lines' inductance
 source [file join $here tank_lines.tcl]
+
+# the tail current's nets, contacts, ports and cut lines for the return record
+source [file join $here return_paths.tcl]
 
 select top cell
 puts "core bounds [box values]"

@@ -1,13 +1,15 @@
 load cross_pair -silent
 
 # device sizes
-set cross_pair_pair_width 2.5      ;# M1, M2: 72 fingers of 2.5 um for a loop gain of at least 2.7 at every corner
+# With the 2.2 mA tail the loop gain is 2.33, 2.44 and 2.22 at tt, slow and fast on the extracted core
+# (signoff sim signoff/theta_tank.toml startup --corner tt,slow,fast).
+set cross_pair_pair_width 2.5      ;# M1, M2: 72 fingers of 2.5 um for a loop gain of at least 2.2 at every corner
 set cross_pair_pair_length 0.13    ;# M1, M2: minimum length
 set cross_pair_pair_fingers 72     ;# M1, M2: no more, the pair enters triode at the swing peaks; even, so the inner drains are p and n
 set cross_pair_half_fingers [expr {$cross_pair_pair_fingers / 2}]   ;# one half of each device in each quad row
-set cross_pair_tail_width 1.0      ;# M3: the mirror unit in bias, 1 um at L = 0.18 um
+set cross_pair_tail_width 1.25     ;# M3: the finger of MI in bias, one 1.25 um finger at L = 0.18 um
 set cross_pair_tail_length 0.18    ;# M3: a longer tail leaks more than the 0.4 uA budget at fast and 85 C
-set cross_pair_tail_fingers 55     ;# M3: 55 mirror units, so 50 uA in gives 2.75 mA
+set cross_pair_tail_fingers 44     ;# M3: ratio 44 to MI, so 50 uA in gives 2.2 mA
 
 # frame
 set cross_pair_height 13.5
@@ -22,7 +24,7 @@ set cross_pair_pair_reach [expr {$cross_pair_row_fingers * $cross_pair_pair_pitc
 set cross_pair_tail_reach [expr {$cross_pair_tail_fingers * $cross_pair_tail_pitch / 2.0}]
 
 # rows: centre of the diffusion of each row
-set cross_pair_tail_row 3.3        ;# tail, gate contacts below, towards nbias
+set cross_pair_tail_row 3.25       ;# tail, gate contacts below, towards nbias
 set cross_pair_bottom_row 6.15     ;# quad row B A, gate contacts above
 set cross_pair_top_row 10.1        ;# quad row A B, gate contacts below
 # TopMetal1 band over the top row, and the TopVia2 band where it lands on the strips
@@ -30,10 +32,17 @@ set cross_pair_band [list [expr {$cross_pair_top_row - 0.8}] [expr {$cross_pair_
 
 # ring centre lines
 set cross_pair_ring_bottom 1.5     ;# under the bottom vss strip
-set cross_pair_ring_middle 4.35    ;# shared by the tail ring and the quad ring
+set cross_pair_ring_middle 4.37    ;# shared by the tail ring and the quad ring, 0.3 of pSD from both rows' gates
 set cross_pair_ring_top 12.2       ;# under the top vss strip
 set cross_pair_ring_quad 20.45     ;# quad ring sides, clear of the dummies
 set cross_pair_ring_tail 16.0      ;# tail ring sides
+
+# tail straps and the return of the tail current
+set cross_pair_drain_strap {2.65 3.10}    ;# Metal2, drains of M3 and the feet of the tail risers
+set cross_pair_source_strap {3.34 4.6}    ;# Metal2, sources of M3, 0.45 below the drain straps of the bottom row (p, n)
+set cross_pair_return_top 4.9             ;# Metal4 plane and Metal5, 0.265 below the stacks of the bottom band
+set cross_pair_return_inner 15.55         ;# the band on Metal2 to Metal5 runs from here out to the frame sides
+set cross_pair_return_metal3 1.05         ;# Metal3 of the band starts 0.25 above nbias along the bottom edge
 
 # Metal3 risers: distance from the axis, drawn on both halves
 set cross_pair_riser_drain {4 7 10 13 16}       ;# top row drain to bottom row gate
@@ -69,9 +78,9 @@ proc cross_pair_column {centre fingers pitch index} {
     return [expr {$centre - $fingers * $pitch / 2.0 + $index * $pitch}]
 }
 
-# one straight side of a ptap ring, given by its centre line
-proc cross_pair_ring_side {x0 y0 x1 y1} {
-    cross_pair_paint psd [expr {$x0 - 0.18}] [expr {$y0 - 0.18}] [expr {$x1 + 0.18}] [expr {$y1 + 0.18}]
+# one straight side of a ptap ring, given by its centre line and the half width of its diffusion
+proc cross_pair_ring_side {x0 y0 x1 y1 {half 0.18}} {
+    cross_pair_paint psd [expr {$x0 - $half}] [expr {$y0 - $half}] [expr {$x1 + $half}] [expr {$y1 + $half}]
     cross_pair_paint m1 [expr {$x0 - 0.14}] [expr {$y0 - 0.14}] [expr {$x1 + 0.14}] [expr {$y1 + 0.14}]
     cross_pair_paint psc [expr {$x0 - 0.08}] [expr {$y0 - 0.08}] [expr {$x1 + 0.08}] [expr {$y1 + 0.08}]
 }
@@ -170,29 +179,72 @@ proc cross_pair_draw {} {
         }
     }
 
-    # tail device
+    # tail device, gate contacts below
+    set tail_width $cross_pair_tail_width
     set tail_pitch $cross_pair_tail_pitch
     set tail_fingers $cross_pair_tail_fingers
     set tail_reach $cross_pair_tail_reach
-    cross_pair_device tail 0 $tail $cross_pair_tail_width $cross_pair_tail_length $tail_fingers below
-    cross_pair_paint m1 [expr {-$tail_reach + 0.15}] [expr {$tail - 0.95}] [expr {$tail_reach - 0.15}] [expr {$tail - 0.64}]
-    cross_pair_paint m2 [expr {-$tail_reach - 0.15}] [expr {$tail - 0.33}] [expr {$tail_reach + 0.15}] [expr {$tail + 0.33}]
+    set ring_middle $cross_pair_ring_middle
+    set gate_bottom [expr {$tail - $tail_width / 2.0 - 0.45}]
+    set gate_top [expr {$tail - $tail_width / 2.0 - 0.14}]
+    cross_pair_device tail 0 $tail $tail_width $cross_pair_tail_length $tail_fingers below
+    cross_pair_paint m1 [expr {-$tail_reach + 0.15}] $gate_bottom [expr {$tail_reach - 0.15}] $gate_top
+
+    # contact columns, even ones drains and odd ones sources
+    set tail_columns {}
     for {set index 0} {$index <= $tail_fingers} {incr index} {
-        set x [cross_pair_column 0 $tail_fingers $tail_pitch $index]
-        if {$index % 2 == 0} {
-            # drain (tail) column to the strap
-            cross_pair_paint via1 [expr {$x - 0.1}] [expr {$tail - 0.28}] [expr {$x + 0.1}] [expr {$tail + 0.28}]
-        } else {
-            # source column up to the middle ring
-            cross_pair_paint m1 [expr {$x - 0.13}] [expr {$tail + 0.40}] [expr {$x + 0.13}] $cross_pair_ring_middle
+        lappend tail_columns [list [cross_pair_column 0 $tail_fingers $tail_pitch $index] [expr {$index % 2 ? "source" : "drain"}]]
+    }
+
+    # dummies at both row ends, all terminals on vss, two gate pitches from the last gate
+    set tail_dummy_x [expr {$tail_reach + 2 * $tail_pitch}]
+    foreach side {-1 1} {
+        set x [expr {$side * $tail_dummy_x}]
+        set name [expr {$side < 0 ? "left" : "right"}]
+        cross_pair_device dummy_tail_$name $x $tail $tail_width $cross_pair_tail_length 2 below
+        foreach index {-1 0 1} {
+            lappend tail_columns [list [expr {$x + $index * $tail_pitch}] dummy]
+        }
+        # dummy gates joined to the outer column
+        set outer [expr {$x + $side * $tail_pitch}]
+        set inner [expr {$x - $side * 0.41}]
+        set edge [expr {$outer + $side * 0.13}]
+        cross_pair_paint m1 [expr {min($inner, $edge)}] $gate_bottom [expr {max($inner, $edge)}] $gate_top
+        cross_pair_paint m1 [expr {$outer - 0.13}] $gate_bottom [expr {$outer + 0.13}] [expr {$tail - 0.4}]
+    }
+
+    # drain strap (tail) under the source strap (vss)
+    # The strap reaches the outer tail risers beyond the dummies; the source strap spans the frame
+    # and is the inner part of the return band.
+    lassign $cross_pair_drain_strap drain_bottom drain_top
+    lassign $cross_pair_source_strap source_bottom source_top
+    set drain_reach [expr {[lindex $cross_pair_riser_tail end] + 0.25}]
+    cross_pair_paint m2 -$drain_reach $drain_bottom $drain_reach $drain_top
+    cross_pair_paint m2 -$width $source_bottom $width $source_top
+
+    # contact columns: drains to the drain strap, sources and dummies up to the middle ring
+    set drain_cut [expr {$drain_bottom + 0.125}]
+    foreach column $tail_columns {
+        lassign $column x role
+        if {$role eq "drain"} {
+            cross_pair_paint via1 [expr {$x - 0.1}] $drain_cut [expr {$x + 0.1}] [expr {$drain_cut + 0.2}]
+            continue
+        }
+        cross_pair_paint m1 [expr {$x - 0.13}] [expr {$tail + 0.3}] [expr {$x + 0.13}] $ring_middle
+        if {$role eq "source"} {
+            foreach cut [list [expr {$tail + 0.115}] [expr {$tail + 0.525}]] {
+                cross_pair_paint via1 [expr {$x - 0.1}] $cut [expr {$x + 0.1}] [expr {$cut + 0.2}]
+            }
         }
     }
 
     # nbias pin from the bottom edge to the tail gate bar
-    cross_pair_paint m2 -0.5 [expr {$tail - 1.0}] 0.5 [expr {$tail - 0.59}]
-    cross_pair_paint m3 -0.5 0 0.5 [expr {$tail - 0.59}]
-    cross_pair_paint via1 -0.1 [expr {$tail - 0.895}] 0.1 [expr {$tail - 0.695}]
-    cross_pair_paint via2 -0.1 [expr {$tail - 0.895}] 0.1 [expr {$tail - 0.695}]
+    # The pad is no taller than the cut needs, to keep its space to the vss strip and the drain strap.
+    set gate_middle [expr {($gate_bottom + $gate_top) / 2.0}]
+    cross_pair_paint m2 -0.4 [expr {$gate_middle - 0.105}] 0.4 [expr {$gate_middle + 0.105}]
+    cross_pair_paint m3 -0.5 0 0.5 [expr {$gate_middle + 0.105}]
+    cross_pair_paint via1 -0.1 [expr {$gate_middle - 0.1}] 0.1 [expr {$gate_middle + 0.1}]
+    cross_pair_paint via2 -0.1 [expr {$gate_middle - 0.1}] 0.1 [expr {$gate_middle + 0.1}]
     box values -0.5um 0um 0.5um 2um
     label nbias c m3
     port make 3
@@ -201,7 +253,8 @@ proc cross_pair_draw {} {
     set quad $cross_pair_ring_quad
     set ring_tail $cross_pair_ring_tail
     cross_pair_ring_side -$quad $cross_pair_ring_top $quad $cross_pair_ring_top
-    cross_pair_ring_side -$quad $cross_pair_ring_middle $quad $cross_pair_ring_middle
+    # the middle side is narrower, which keeps its pSD 0.3 from the gates of the rows on either side
+    cross_pair_ring_side -$quad $cross_pair_ring_middle $quad $cross_pair_ring_middle 0.15
     cross_pair_ring_side -$quad $cross_pair_ring_middle -$quad $cross_pair_ring_top
     cross_pair_ring_side $quad $cross_pair_ring_middle $quad $cross_pair_ring_top
     cross_pair_ring_side -$ring_tail $cross_pair_ring_bottom $ring_tail $cross_pair_ring_bottom
@@ -217,6 +270,55 @@ proc cross_pair_draw {} {
     for {set x -19} {$x <= 19} {incr x 2} {
         cross_pair_paint via1 [expr {$x - 0.1}] [expr {$cross_pair_ring_top - 0.1}] [expr {$x + 0.1}] [expr {$cross_pair_ring_top + 0.1}]
     }
+
+    # return of the tail current
+    # Metal3 islands between the tail risers join the source strap to a Metal4 plane across the frame,
+    # and beyond the tail ring a band on Metal2 to Metal5 carries it out to the frame sides, where the
+    # core puts its vss ports.
+    set return_top $cross_pair_return_top
+    set return_inner $cross_pair_return_inner
+    set return_metal3 $cross_pair_return_metal3
+    set risers $cross_pair_riser_tail
+    cross_pair_paint m4 -$width 0 $width $return_top
+
+    # every tail column's foot on the middle ring to the source strap, once the ring is drawn
+    foreach column $tail_columns {
+        set x [lindex $column 0]
+        cross_pair_paint via1 [expr {$x - 0.1}] [expr {$ring_middle - 0.115}] [expr {$x + 0.1}] [expr {$ring_middle + 0.085}]
+    }
+
+    # islands between the tail risers, and the band
+    foreach side {-1 1} {
+        foreach left [lrange $risers 0 end-1] right [lrange $risers 1 end] {
+            set x0 [expr {$side * ($left + 0.49)}]
+            set x1 [expr {$side * ($right - 0.49)}]
+            cross_pair_paint m3 [expr {min($x0, $x1)}] $source_bottom [expr {max($x0, $x1)}] $source_top
+            foreach via {via2 via3} {
+                cross_pair_paint $via [expr {min($x0, $x1) + 0.06}] [expr {$source_bottom + 0.06}] \
+                    [expr {max($x0, $x1) - 0.06}] [expr {$source_top - 0.06}]
+            }
+        }
+        set near [expr {$side * $return_inner}]
+        set far [expr {$side * $width}]
+        set via_near [expr {$near + $side * 0.06}]
+        set via_far [expr {$far - $side * 0.06}]
+        cross_pair_paint m2 [expr {min($near, $far)}] 0 [expr {max($near, $far)}] $source_top
+        cross_pair_paint m3 [expr {min($near, $far)}] $return_metal3 [expr {max($near, $far)}] $source_top
+        cross_pair_paint m5 [expr {min($near, $far)}] 0 [expr {max($near, $far)}] $return_top
+        foreach via {via2 via3} {
+            cross_pair_paint $via [expr {min($via_near, $via_far)}] [expr {$return_metal3 + 0.06}] \
+                [expr {max($via_near, $via_far)}] [expr {$source_top - 0.06}]
+        }
+        cross_pair_paint via4 [expr {min($via_near, $via_far)}] 0.06 [expr {max($via_near, $via_far)}] [expr {$return_top - 0.06}]
+
+        # tail ring side and middle ring to the band
+        set x [expr {$side * $ring_tail}]
+        cross_pair_paint via1 [expr {$x - 0.1}] [expr {$cross_pair_ring_bottom + 0.4}] [expr {$x + 0.1}] [expr {$ring_middle - 0.35}]
+        set x0 [expr {$side * ($ring_tail + 0.3)}]
+        set x1 [expr {$side * ($quad - 0.35)}]
+        cross_pair_paint via1 [expr {min($x0, $x1)}] [expr {$ring_middle - 0.115}] [expr {max($x0, $x1)}] [expr {$ring_middle + 0.085}]
+    }
+
     box values -${width}um 0um ${width}um 2um
     label vss c m2
     port make 4
@@ -244,10 +346,10 @@ proc cross_pair_draw {} {
     # tail risers: sources of both rows down to the tail drain strap
     foreach offset $cross_pair_riser_tail {
         foreach x [lsort -unique [list $offset -$offset]] {
-            cross_pair_paint m3 [expr {$x - 0.25}] [expr {$tail - 0.33}] [expr {$x + 0.25}] [expr {$top - 0.30}]
+            cross_pair_paint m3 [expr {$x - 0.25}] $drain_bottom [expr {$x + 0.25}] [expr {$top - 0.30}]
             cross_pair_paint via2 [expr {$x - 0.1}] [expr {$top - 1.05}] [expr {$x + 0.1}] [expr {$top - 0.35}]
             cross_pair_paint via2 [expr {$x - 0.1}] [expr {$bottom + 0.35}] [expr {$x + 0.1}] [expr {$bottom + 1.05}]
-            cross_pair_paint via2 [expr {$x - 0.1}] [expr {$tail - 0.28}] [expr {$x + 0.1}] [expr {$tail + 0.28}]
+            cross_pair_paint via2 [expr {$x - 0.1}] $drain_cut [expr {$x + 0.1}] [expr {$drain_cut + 0.2}]
         }
     }
 
