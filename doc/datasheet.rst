@@ -265,14 +265,12 @@ conditions above (``theta_tank/budget.py``).
 The amplitude term is the 60% to 100% pushing step scaled to the stated 5%
 tail change. The supply term is the supply excursion at the stated 10 mV, the
 largest frequency change per volt over 10 ns windows sliding 1 ns from a
-supply step to the end of the burst (row supply_excursion). The table above
-comes from a run made before the budget took the excursion, and its supply
-term is still supply_step, the level 70 to 90 ns after the step. In that
-table the root-sum-square is within the 1 MHz main figure and the worst-case
-sum is over it. ``signoff sim signoff/theta_tank.toml supply --corner CORNER``
-on the extracted core gives an excursion of 115.4, 156.5 and 77.1 MHz/V at
-tt, slow and fast, so the supply term alone is 1.15 to 1.56 MHz and both sums
-exceed 1 MHz until the excursion is lowered.
+supply step to the end of the burst (row supply_excursion). It gives
+1.55 MHz at slow, so the root-sum-square (1.69 MHz) and the worst-case sum
+(2.47 MHz) both exceed the 1 MHz main figure until the excursion is lowered.
+Before the budget took the excursion, its supply term was supply_step, the
+level 70 to 90 ns after the step (0.48 MHz), and the root-sum-square was
+within 1 MHz.
 
 Area
 ----

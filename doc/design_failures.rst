@@ -101,7 +101,9 @@ the transients and the small-signal resonances, which gave CF 27.55 by
 C0 11.55 um and C1 16.60 um. Bit 1 is a little over twice bit 0, so that the
 slow, tt and fast corners sit near the middle of codes 0, 1 and 3.
 
-The code step is now 37 to 50 MHz and the range of each code 128 to 175 MHz.
+The search's small-signal figures gave a code step of 37 to 50 MHz and a range of each code of
+128 to 175 MHz. The coverage bench's estimates in the present ``signoff run
+signoff/theta_tank.toml`` give code steps of 35 to 53 MHz.
 The range is unchanged, so where the band falls midway between two codes the
 better one holds it by at least 8.3 MHz on each side (small-signal, all
 conditions), against about 3 MHz before. A range of the band, the step and

@@ -355,7 +355,8 @@ divider and the frequency while the swing grows, and stay open
        of a garbled geometry (``tests/test_lines.py``); every extracted row;
        the resonance, Q and loop-gain table and the lumped-against-network
        record of ``doc/layout.rst`` (``make record``); the mode record
-       (``make line-modes``); off_carrier_dbc of every enable run.
+       (``make line-modes``); the project row off_carrier, binding at
+       -40 dBc at every corner (R36).
    * - R17
      - The calibration picked the code whose small-signal resonance at mid
        tune lay nearest the band centre, and on the extracted core that code
@@ -451,6 +452,119 @@ divider and the frequency while the swing grows, and stay open
        loop gain by 0.06 at tt, code 1, mid tune.
      - The startup row at every corner, with the lines; the loop gain in
        the table of ``doc/layout.rst``.
+
+Review after the calibration and the drawn bias
+-----------------------------------------------
+
+The project was run from a clean clone as CI runs it, and its pending list,
+netlists, benches and documents were read against held-out decks on the same
+extracted core and bias. The cases below are the ones that the repairs of the
+sign-off, the tail's return and the readings of the supply and spectrum
+figures answer. R24 to R27 and R37 concern the divider and the frequency while
+the swing grows, and stay open (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - theta_tank ended SIGNOFF OPEN. The planted fault supply_switch_polarity
+       slipped the gate of MPS in bias's schematic only, and signoff refused
+       the drawn bias's extraction against the patched schematic before
+       idle_current ran.
+     - serious
+     - The patch makes the same slip in ``layout/bias.tcl``, and the fault's
+       build (``make netlists extract``) redraws and re-extracts bias. On a
+       patched copy idle_current read 499.6 uA at fast with the
+       reference off, against 2 uA.
+     - The faults group of ``signoff run signoff/theta_tank.toml`` in every
+       CI run.
+   * - R28
+     - The start-up loop gain at fast spread 2.06 to 2.33 over 20 mismatch
+       samples against the locked minimum of 2, and no row held it.
+     - minor
+     - A project row. MI stays one 1.25 um finger, the device that M3 now
+       repeats (R33), so its area was not raised.
+     - Project row startup_mismatch, 20 samples at fast, every one at least
+       2, binding (2.10 to 2.36 in ``signoff run signoff/theta_tank.toml``).
+   * - R29
+     - Sizing comments gave a loop gain of 2.7 or 2.3 and a tail of 55 units
+       at 2.75 mA where the design has a ratio of 44, 2.2 mA and 2.20 at fast.
+     - minor
+     - ``layout/cross_pair.tcl``, ``xschem/cross_pair.sch`` and
+       ``doc/leaf_cells.rst`` give the ratio, the current and the loop gain
+       with the run that gives it.
+     - Reading; no check.
+   * - R30
+     - supply_step read its window 70 to 90 ns after the step while its text
+       said 30 to 50 ns, and the largest change after the step, 115 to
+       156 MHz/V, was in no row or budget.
+     - serious
+     - supply_step's text names its window. ``theta_tank/supply.py`` also
+       takes the largest change per volt over 10 ns windows sliding 1 ns
+       apart from the step to the end of the burst, and the error budget's
+       supply term takes it. The design change that lowers it (the gate
+       nodes and center taps following the tank's common mode together) is
+       work on the frequency while the swing grows.
+     - Project row supply_excursion (stretch until met at every corner,
+       listed in ``signoff/pending``); ``tests/test_supply.py`` expects its
+       own built-in excursion; error_budget_sum in ``signoff/pending``.
+   * - R31
+     - The 2.2 mA tail current returned through a 0.28 um Metal1 ring and
+       two 0.8 um Metal2 rails of the bank, about 7.75 ohm, three times the
+       ring's current-density limit.
+     - serious
+     - A Metal2 source strap, a Metal4 plane and a band of Metal2 to Metal5
+       carry the tail current to vss ports on both side edges of the core,
+       0.34 ohm from M3's sources (``doc/layout.rst``, Tail return).
+     - ``make return`` (recorded, fails on a figure over its limit or a
+       return over 1 ohm); startup at every corner and startup_mismatch.
+   * - R32
+     - Pushing at the fast, low-supply crossing (ff, 1.08 V, 85 C, bcs
+       passives) was 5.84 MHz against 6 MHz, and no row held it.
+     - serious
+     - A project row at that crossing. The tail's full 2.2 mA (R33) moves it
+       to 5.95 MHz in ``signoff run signoff/theta_tank.toml``. Margin there is work on the frequency while the swing
+       grows.
+     - Project row pushing_low_supply, binding, at the fast corner with vdd
+       at 1.08 V.
+   * - R33
+     - MI was one 1.25 um finger and M3 55 fingers of 1 um, so the
+       narrow-width effect alone gave 2.12 to 2.16 mA for 2.2 mA, and the
+       tail row had no dummies.
+     - minor
+     - M3 is 44 fingers of MI's 1.25 um at the same length, with two dummy
+       fingers on vss at each end of its row (``doc/layout.rst``, Matching).
+       A reference copy of MI beside M3 is not drawn, because MI stays in
+       bias (P13).
+     - power and startup at every corner, and startup_mismatch.
+   * - R34
+     - The stress, crossings, bank and leaf-cell documents gave figures of
+       earlier designs.
+     - minor
+     - ``make crossings`` and ``make band-pushing`` were repeated, and each
+       figure is restated with the run that gives it.
+     - Reading; no check.
+   * - R35
+     - The datasheet read values with float(), so a nan showed as met.
+     - minor
+     - Every reader of signoff's values.csv goes through
+       ``theta_tank/values.py``, which refuses a garbled line and a value that
+       is not finite, naming the file and line.
+     - ``tests/test_values.py``.
+   * - R36
+     - off_carrier_dbc, named here as what covers the tank lines' mode
+       (R16), gated nothing.
+     - minor
+     - A project row on it.
+     - Project row off_carrier, at most -40 dBc at every corner and tune
+       0.1, 0.6 and 1.1 V, binding (-92.0 dBc at worst in ``signoff run
+       signoff/theta_tank.toml``).
 
 Changes after review
 --------------------

@@ -456,8 +456,8 @@ netlist describes each device as the kit's generator draws it.
 Nothing in the circuit changed for this record. The drawn core's frequency
 plan is set on the extracted core (CF of 27.55 by 25.4 um, C0 of 11.55 um and
 C1 of 16.60 um, Frequency plan in ``doc/design_failures.rst``): the range stays
-as drawn, and the code step was cut to 37 to 50 MHz so that neighbouring codes
-overlap further.
+as drawn, and the code step was cut to 35 to 53 MHz (the coverage bench's estimates
+at every corner) so that neighbouring codes overlap further.
 
 Bias cell
 ---------

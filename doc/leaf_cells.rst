@@ -85,7 +85,7 @@ Sizes
    * - capacitor_bank
      - C0P, C0N
      - 11.55 um square
-     - About 0.07 pF differential step at tt, with the switch's off capacitance, for a code step of about 40 MHz
+     - About 0.07 pF differential step at tt, with the switch's off capacitance. The code steps are 35 to 53 MHz on the extracted core (the coverage bench's estimates at tune 0.1 and 1.1 V, every corner at -20 and 85 C, in ``signoff run signoff/theta_tank.toml``)
    * - capacitor_bank
      - C1P, C1N
      - 16.60 um square
@@ -396,8 +396,9 @@ Open points
 -----------
 
 - With the 260 um pair the pushing bench gave 7.0 MHz at the fast corner,
-  beyond the 6 MHz limit, so the pair was cut to 180 um and CF set to
-  0.88 pF.
+  beyond the 6 MHz limit, so the pair was cut to 180 um. CF was then set to
+  0.88 pF on the schematic, and is drawn at about 1.05 pF (27.55 by 25.4 um)
+  for the frequency plan of the extracted core.
 - The gm per device is below the plan's 20 mS. The startup row holds the
   loop gain instead.
 - The tail currents move with corner because M3 and MT are short and their

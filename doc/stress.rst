@@ -49,9 +49,8 @@ at L = 0.18 um, and the mirror input MI in bias was widened in steps of
 the buffer bias stays at 50 uA. Every figure below comes from the extracted
 core with gate_divider, bias and buffer as schematics, in the ``signoff sim``
 run named with it (``--out`` folders omitted), on the revision before the
-divider's tap capacitors moved to vss (``doc/supply.rst``). The whole
-``signoff run signoff/theta_tank.toml`` on this revision, which holds both
-changes, gives the same four figures at 1.25 um.
+divider's tap capacitors moved to vss (``doc/supply.rst``). The later
+figures on the present design are in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -96,16 +95,23 @@ switch MS1 in code 0, 1.571 and 1.568 V, then the gate-bulk voltage of the
 buffer pair, 1.453 V, and the drain-source voltage of the bank's enable
 inverter, 1.358 V.
 
-The row is met with 8 mV to spare. The stress bench runs without mismatch,
-so a draw that raises the swing is not covered.
+The stress bench runs without mismatch, so a draw that raises the swing is
+not covered.
 
-M3 was later redrawn as 44 fingers of MI's 1.25 um (``doc/layout.rst``,
-Matching). Its 55 fingers of 1 um had given 2 to 3.5% less than 44 times
-MI's current through the narrow-width effect, so the tail now gives its full
-2.2 mA. ``signoff sim signoff/theta_tank.toml stress --corner fast --at
-temp=-20 --at vtune=0.1 --at code_forced=0`` on the extracted core then
-gives 1.628 V gate-bulk on the cross-coupled pair, 22 mV under the rating,
-against 1.620 V with the 55 fingers of 1 um in the run of the README's table.
+Present design
+--------------
+
+The drawn core and bias, the divider's tap capacitors to vss and the tank
+lines moved the four figures. With M3 still of 55 fingers of 1 um, the whole
+``signoff run signoff/theta_tank.toml`` gave 1.586 and 1.585 V in the picked
+code and 1.620 and 1.620 V in code 0, at -20 and 85 C. M3 was then redrawn as
+44 fingers of MI's 1.25 um (``doc/layout.rst``, Matching). Its 55 fingers of
+1 um had given 2 to 3.5% less than 44 times MI's current through the
+narrow-width effect, so the tail now gives its full 2.2 mA. The whole
+``signoff run signoff/theta_tank.toml`` on the present design gives 1.592
+and 1.590 V in the picked code and 1.628 and 1.626 V in code 0, at -20 and
+85 C, every one the gate-bulk voltage of the cross-coupled pair. The row is
+met with 22 mV to spare.
 
 Other rows
 ----------

@@ -1,7 +1,7 @@
 # device sizes
 set capacitor_bank_fixed_width 27.55     ;# CF, about 1.05 pF, centres the plan between the crossings of the MIM corners
 set capacitor_bank_fixed_side 25.4       ;# CF height, kept so the bank keeps its height
-set capacitor_bank_bit0_side 11.55       ;# C0P, C0N, differential step of about 0.07 pF at tt, a code step of about 40 MHz
+set capacitor_bank_bit0_side 11.55       ;# C0P, C0N, differential step of about 0.07 pF at tt, code steps of 35 to 53 MHz
 set capacitor_bank_bit1_side 16.60       ;# C1P, C1N, differential step of about 0.15 pF at tt, a little over twice bit 0
 set capacitor_bank_switch_finger 2       ;# MS0, MS1 finger width, series-branch Q of 40 or more at slow
 set capacitor_bank_switch_length 0.13    ;# MS0, MS1

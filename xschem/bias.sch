@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {MI: diode for the 50 uA reference, 1.25 um at L = 0.18 um against the tail's 55 fingers of 1 um, so 2.2 mA} -200 90 0 0 0.2 0.2 {}
-T {ratio 44, not 55, holds the pair's gate-bulk peak at fast to 1.642 V against the 1.65 V rating} -200 110 0 0 0.2 0.2 {}
+T {MI: diode for the 50 uA reference, one 1.25 um finger at L = 0.18 um, the unit of the tail's 44 fingers, so 2.2 mA} -200 90 0 0 0.2 0.2 {}
+T {ratio 44, not 55, holds the pair's gate-bulk peak at fast to 1.628 V against the 1.65 V rating (device_stress in signoff run)} -200 110 0 0 0.2 0.2 {}
 T {R1: about 10 kohm, filters the mirror noise with the tail gate and keeps iref apart from MD1} 100 -380 0 0 0.2 0.2 {}
 T {MN2: same as MI, copies the reference into the PMOS mirror} 200 90 0 0 0.2 0.2 {}
 T {MP1, MP2: 16 um at L = 0.5 um, 1:1, wide for a low Vsg so MN2 keeps its Vds at slow} 200 -330 0 0 0.2 0.2 {}

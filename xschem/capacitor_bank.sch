@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {CF: fixed capacitor, 27.55 by 25.4 um for about 1.05 pF, which with the drawn wiring puts the band in code 0 at slow, code 1 at tt and code 3 at fast} -250 -480 0 0 0.2 0.2 {}
-T {C0P, C0N: 11.55 um square for a differential step of about 0.07 pF, C1P, C1N: 16.60 um square for about 0.15 pF, a code step of about 40 MHz} -250 -460 0 0 0.2 0.2 {}
+T {C0P, C0N: 11.55 um square for a differential step of about 0.07 pF, C1P, C1N: 16.60 um square for about 0.15 pF, a code step of 35 to 53 MHz on the extracted core (coverage bench estimates, every corner at -20 and 85 C)} -250 -460 0 0 0.2 0.2 {}
 T {top plate (PLUS) on the switch node to keep the off capacitance small} -250 -440 0 0 0.2 0.2 {}
 T {MS0: 39 fingers, MS1: 79 fingers of 2 um at L = 0.13 um, series-branch Q of 40 or more at 2.4 GHz when on, also at slow} 300 -120 0 0 0.2 0.2 {}
 T {odd finger counts give both switch nodes the same junction area} 300 -100 0 0 0.2 0.2 {}

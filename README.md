@@ -40,52 +40,55 @@ Theta-Tank holds no logic to synthesise. The enable inverters and the gates that
 
 ## Results
 
-The core (four varactor_pair, capacitor_bank and cross_pair) and bias are drawn and extracted; gate_divider and buffer are schematics. Every whole-circuit figure below comes from the extracted core and bias in the run of `signoff run signoff/theta_tank.toml` on this revision, whose last line is SIGNOFF OPEN: every row passes, and the one planted fault that it misses stands in `signoff/pending`. The rows that it misses are stretch rows, which gate nothing, and `signoff/pending` lists them with the error budget's worst-case sum, the tank lines' inductance that the extraction cannot hold, and the parts not built yet. Every whole-circuit row simulates the tank lines' lumped element between the coil and the core (`doc/layout.rst`). The cv bench and the rows built on it simulate the varactor_pair schematic alone, and the model rows compare the Verilog-A model with the extracted core in the same run. Each figure is the worst value over the row's corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with -20 and 85 C where the row names them. signoff's status column reads "on the schematic" for every row, because two of the four listed cells have no layout; the cells file of each run holds the extracted core and bias ("extracted by the project"). `doc/datasheet.rst` lists the same rows with the bench of each.
+The core (four varactor_pair, capacitor_bank and cross_pair) and bias are drawn and extracted; gate_divider and buffer are schematics. Every whole-circuit figure below comes from the extracted core and bias in the run of `signoff run signoff/theta_tank.toml` on this revision, whose last line is SIGNOFF PASS: every binding row passes and every planted fault is caught. The rows that it misses are stretch rows, which gate nothing, and `signoff/pending` lists them with the error budget's worst-case sum, the tank lines' inductance that the extraction cannot hold, and the parts not built yet. Every whole-circuit row simulates the tank lines' lumped element between the coil and the core (`doc/layout.rst`). The cv bench and the rows built on it simulate the varactor_pair schematic alone, and the model rows compare the Verilog-A model with the extracted core in the same run. Each figure is the worst value over the row's corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with -20 and 85 C where the row names them. signoff's status column reads "on the schematic" for every row, because two of the four listed cells have no layout; the cells file of each run holds the extracted core and bias ("extracted by the project"). `doc/datasheet.rst` lists the same rows with the bench of each.
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
-| function_typ, frequency error 100 ns after enable | at most 1 MHz | 0.028 MHz | tt, tune 0.6 V | extracted core |
-| settle_frequency | at most 1 MHz | 0.044 MHz | slow, tune 0.1 V (9 runs) | extracted core |
+| function_typ, frequency error 100 ns after enable | at most 1 MHz | 0.025 MHz | tt, tune 0.6 V | extracted core |
+| settle_frequency | at most 1 MHz | 0.038 MHz | tt, tune 1.1 V (9 runs) | extracted core |
 | settle_amplitude, share of final amplitude | at least 90% | 99.96% | slow, tune 1.1 V (9 runs) | extracted core |
-| coverage, band margin within one code | at least 0 MHz | 15.5 MHz | tt, 85 C | extracted core |
-| pushing, 60% to 100% tail | at most 6 MHz | 4.95 MHz | slow | extracted core |
-| pushing_mismatch, 10 samples | at most 6 MHz | 4.58 MHz | tt, sample 3 | extracted core |
-| swing, differential output peak | at least 400 mV | 496 mV | slow, 85 C | extracted core |
-| power | at most 5.8 mW | 4.49 mW | tt | extracted core |
+| coverage, band margin within one code | at least 0 MHz | 15.9 MHz | tt, 85 C | extracted core |
+| pushing, 60% to 100% tail | at most 6 MHz | 5.09 MHz | slow | extracted core |
+| pushing_mismatch, 10 samples | at most 6 MHz | 4.81 MHz | tt, sample 6 | extracted core |
+| swing, differential output peak | at least 400 mV | 505 mV | slow, 85 C | extracted core |
+| power | at most 5.8 mW | 4.56 mW | tt | extracted core |
 | idle_current, reference off | at most 2 uA | 0.50 uA | fast | extracted core |
-| quiet, output swing when disabled | at most 4 mV | 0.066 mV | tt | extracted core |
-| startup, small-signal loop gain | at least 2 | 2.20 | fast (code 3) | extracted core |
+| quiet, output swing when disabled | at most 4 mV | 0.074 mV | tt | extracted core |
+| startup, small-signal loop gain | at least 2 | 2.22 | fast (code 3) | extracted core |
 | monotonic, tuning-gain reversals of every code | 0 | 0 | every corner | model |
-| model_agreement, model against extracted core at mid tune | at most 1% | 0.27% | slow | model and extracted core |
-| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -111.20 dBc/Hz, missed | tt | extracted core |
-| kvco_ratio (stretch), largest over smallest tuning gain in the band | at most 2 | 1.69 | tt | model |
+| model_agreement, model against extracted core at mid tune | at most 1% | 0.29% | slow | model and extracted core |
+| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -111.25 dBc/Hz, missed | tt | extracted core |
+| kvco_ratio (stretch), largest over smallest tuning gain in the band | at most 2 | 1.65 | tt | model |
 
 The project adds rows of its own:
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
-| coverage_calibrated, transient band margin of the code that the calibration rule picks | at least 0 MHz | 15.5 MHz | tt, 85 C | extracted core |
-| model_tune_limits, model against extracted core at tune 0.1 and 1.1 V | at most 1% | 0.27% | slow | model and extracted core |
+| coverage_calibrated, transient band margin of the code that the calibration rule picks | at least 0 MHz | 15.9 MHz | tt, 85 C | extracted core |
+| model_tune_limits, model against extracted core at tune 0.1 and 1.1 V | at most 1% | 0.29% | slow | model and extracted core |
 | tuning_monotonic, reversals of the large-signal tuning curve from the transistor C-V | 0 | 0 | every corner at -20 and 85 C | varactor_pair schematic |
-| tap_drift, settled against held divider taps | at most 1 MHz | 0.036 MHz | slow | extracted core |
-| pushing_taps_settled | at most 6 MHz | 4.91 MHz | slow | extracted core |
-| device_stress, largest terminal voltage of a thin-oxide device | at most 1.65 V | 1.620 V gate-bulk of the cross-coupled pair | fast, code 0, -20 C, tune 0.1 V | extracted core |
+| tap_drift, settled against held divider taps | at most 1 MHz | 0.033 MHz | tt | extracted core |
+| pushing_taps_settled | at most 6 MHz | 5.05 MHz | slow | extracted core |
+| pushing_low_supply, 60% to 100% tail at the fast corner and 1.08 V | at most 6 MHz | 5.95 MHz | fast, 1.08 V | extracted core |
+| startup_mismatch, loop gain of 20 mismatch samples | at least 2 | 2.10 | fast, sample 1 | extracted core |
+| off_carrier, strongest line 5 to 100 GHz off the carrier's harmonics | at most -40 dBc | -92.0 dBc | fast, tune 1.1 V (9 runs) | extracted core |
+| device_stress, largest terminal voltage of a thin-oxide device | at most 1.65 V | 1.628 V gate-bulk of the cross-coupled pair | fast, code 0, -20 C, tune 0.1 V | extracted core |
 | ctap_reduction (stretch) | at least 2 | 0.77, missed | slow | extracted core |
-| growth_error (stretch), error over 2 ns windows once past half of final amplitude | at most 1 MHz | 6.41 MHz, missed | tt, tune 1.1 V | extracted core |
+| growth_error (stretch), error over 2 ns windows once past half of final amplitude | at most 1 MHz | 6.55 MHz, missed | tt, tune 1.1 V | extracted core |
 | settle_time, enable to the last 2 ns window more than 1 MHz from final | at most 80 ns | 16 ns | tt, tune 1.1 V | extracted core |
-| supply_step, supply pushing 70 to 90 ns after a 20 mV step | at most 50 MHz/V | 47.9 MHz/V | slow | extracted core |
-| supply_settled, supply pushing once the divider taps have settled | at most 50 MHz/V | 43.5 MHz/V | tt | extracted core |
-| supply_excursion (stretch), largest supply pushing over 10 ns windows after the step | at most 50 MHz/V | 156 MHz/V, missed | slow, from `signoff sim` | extracted core |
+| supply_step, supply pushing 70 to 90 ns after a 20 mV step | at most 50 MHz/V | 47.6 MHz/V | slow | extracted core |
+| supply_settled, supply pushing once the divider taps have settled | at most 50 MHz/V | 43.2 MHz/V | tt | extracted core |
+| supply_excursion (stretch), largest supply pushing over 10 ns windows sliding 1 ns from the step to the end of the burst | at most 50 MHz/V | 155 MHz/V, missed | slow | extracted core |
 
-supply_excursion was added after that run. Its figures come from `signoff sim signoff/theta_tank.toml supply --corner CORNER` on this revision, which gives 115.4, 156.5 and 77.1 MHz/V at tt, slow and fast, each in the window from 1 to 11 ns after the step. The same runs give supply_step and supply_settled as in the table.
+pushing_low_supply holds the crossing of the specification's ranges with the least pushing margin (ff, 1.08 V, 85 C, bcs passives). It was 5.84 MHz before the tail mirror's units were made equal (`doc/layout.rst`, Matching), and the full 2.2 mA of the tail raised it to 5.95 MHz, 0.05 MHz under the limit.
 
 Every enabled bench picks its code by the calibration rule (`doc/datasheet.rst`, Coarse bands), which picks code 1 at tt, 0 at slow and 3 at fast at -20, 27 and 85 C.
 
-The error budget (`make budget`, from the same run's values and the model's sweeps) sums the corner, temperature, supply, amplitude and mismatch terms of the frequency error within a burst, at the conditions of `doc/conditions.toml` (10 mV supply change, 1 C and 5% tail change). Its supply term is the supply excursion (supply_excursion) at 10 mV. The budget of the run above still took supply_step's level 70 to 90 ns after the step (0.48 MHz) and gave a root-sum-square of 0.78 MHz and a worst-case sum of 1.33 MHz. With the excursion of the runs above the supply term alone is 1.15 to 1.56 MHz, so both sums exceed the 1 MHz main figure. `signoff/pending` lists the budget.
+The error budget (`make budget`, from the same run's values and the model's sweeps) sums the corner, temperature, supply, amplitude and mismatch terms of the frequency error within a burst, at the conditions of `doc/conditions.toml` (10 mV supply change, 1 C and 5% tail change). Its supply term is the supply excursion (supply_excursion) at 10 mV, 1.55 MHz at slow. The root-sum-square is 1.69 MHz and the worst-case sum 2.47 MHz, both over the 1 MHz main figure, led by the supply excursion and the pushing step (0.64 MHz). `signoff/pending` lists the budget.
 
 The device_stress row reads node voltages at fast, 1.32 V, in the code that the calibration picks and in code 0 (every bank switch off), against the 1.65 V VGS maximum of sg13_lv devices in the SG13G2 Process Specification (sections 2.1 and 2.2). Its largest figure is the gate-bulk voltage of the cross-coupled pair, whose gate swings above vdd over the substrate, and the tail ratio of 44 holds it below the rating (`doc/stress.rst`).
 
-The core's own configuration, `signoff run signoff/core.toml` (kind analog), gives SIGNOFF PASS on this revision: zero DRC errors, an LVS match, and core_settle, the frequency error of the core 100 ns after enable with an ideal tail reference and ideal gate taps, at most 0.032 MHz (fast, tune 0.6 V) against 1 MHz on the extracted core at the three corners. Its note "decks with kit devices that are in no layout: core (24)" counts the 24 devices into which `layout/merge_fingers.py` merges Magic's 851 fingers.
+The core's own configuration, `signoff run signoff/core.toml` (kind analog), gives SIGNOFF PASS on this revision: zero DRC errors, an LVS match, and core_settle, the frequency error of the core 100 ns after enable with an ideal tail reference and ideal gate taps, at most 0.031 MHz (fast, tune 0.6 V) against 1 MHz on the extracted core at the three corners. `layout/merge_fingers.py` merges Magic's 844 fingers into 25 devices, and signoff's note "decks with kit devices that are in no layout: core (24)" comes from the merged devices, which no layout holds as drawn.
 
 The phase noise is an estimate: ngspice has no periodic noise analysis, so the noise bench takes the loaded tank's noise and Q from .noise and AC, assumes that the pair adds three times the tank's own noise, and adds the FM noise of the varactor bias nodes through the small-signal tuning gain, bounded by taking the four pairs as fully correlated. The ctap_reduction row compares the chosen termination (1.6 kohm and 0.26 pF) with 15 pF added; `doc/center_tap.rst` explains the choice and why the lower impedance does better in the whole circuit.
 
@@ -93,7 +96,7 @@ The phase noise is an estimate: ngspice has no periodic noise analysis, so the n
 
 ## Layout
 
-`doc/layout.rst` gives the floorplan, the matching, the wiring capacitance from the extraction, the tank lines and the causes of the extracted core's offset against its schematic. The core is 130 by 190.5 um (24765 um2). `make layout` draws it in batch Magic from `layout/*.tcl`, `make extract` extracts it through `signoff extract layout/extract.toml core` and merges each device's parallel fingers into one (`layout/merge_fingers.py`). GDS and extraction stay in `build/`.
+`doc/layout.rst` gives the floorplan, the matching, the wiring capacitance from the extraction, the tank lines, the tail current's return and the causes of the extracted core's offset against its schematic. The core is 130 by 190.5 um (24765 um2). The tail current leaves M3's sources on a Metal2 strap and a Metal4 plane and reaches vss ports on both side edges through a band of Metal2 to Metal5, 0.34 ohm in all (`make return`). `make layout` draws it in batch Magic from `layout/*.tcl`, `make extract` extracts it through `signoff extract layout/extract.toml core` and merges each device's parallel fingers into one (`layout/merge_fingers.py`). GDS and extraction stay in `build/`.
 
 bias is drawn as a cell of its own by `layout/bias.tcl` (49.86 by 19.75 um, 985 um2) and extracted the same way through `layout/extract_bias.toml`; the whole-circuit configuration simulates the extracted bias, and bias's schematic no longer carries estimated wire loads. Its own configuration, `signoff run signoff/bias.toml` (kind analog), gives SIGNOFF PASS: zero DRC errors, an LVS match, and reference_voltage, v(iref) with 50 uA into the reference diode and en high, at 561 mV (fast) to 708 mV (slow) against 530 to 740 mV on the extracted layout.
 
@@ -110,6 +113,7 @@ The design tools come with the machine: ngspice, xschem, Magic, the IHP SG13G2 k
 | `make lines` | The tank lines' partial inductance and resistance from the drawn strips, as a segment network and as the lumped element that the whole circuit carries (`build/lines/`, part of `make` and `make check`) |
 | `make record` | The lines bench at the three corners: the lumped element against the segment network and the schematic, extracted and extracted-with-lines resonance, Q and loop gain, recorded in `doc/layout_lines_table.rst`, and the block weights of `layout/line_weights.toml` |
 | `make line-modes` | The line_modes bench at the three corners with the cross pair as extracted and on the kit's RF model, recorded in `doc/layout.rst` |
+| `make return` | The resistance of the tail current's return from a sheet-and-via solve on the drawn core, the drop at 2.2 mA and the current density of every tail and supply path against the kit's limits, recorded in `doc/layout.rst` (not in CI) |
 | `make range-record` | The extracted core's offset and range against its schematic split into causes, recorded in `doc/layout_range_table.rst` |
 | `make check` | The test command: builds the netlists, the layout and the extraction, runs pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make termination` | The center-tap sweep of R_ct and Cct behind the chosen termination (schematic, recorded in `doc/center_tap.rst`) |
@@ -160,6 +164,6 @@ Each fault is a patch that signoff applies to a copy of the project; the first l
 
 | Fault | Patch | Configuration | Caught by |
 |---|---|---|---|
-| Supply switch of the buffer bias driven by en in place of enb | `tests/faults/supply_switch_polarity.patch` | `signoff/theta_tank.toml` | idle_current, missed while its patch slips the drawn bias's schematic only (`signoff/pending`) |
+| Supply switch of the buffer bias driven by en in place of enb, in bias's schematic and layout script alike (its build redraws and re-extracts bias) | `tests/faults/supply_switch_polarity.patch` | `signoff/theta_tank.toml` | idle_current (499.6 uA at fast) |
 | Via3 of the g2 track to its varactor pair left off in the core layout | `tests/faults/gate_via_missing.patch` | `signoff/core.toml` | lvs |
 | Top resistor of the gate divider entered as 262.2 um in place of 2622 um | `tests/faults/divider_decimal_slip.patch` | `signoff/theta_tank.toml` | monotonic (model) |
