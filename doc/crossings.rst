@@ -2,12 +2,13 @@ Crossings
 =========
 
 The pushing step at the ends of the tune range and the benches at the
-crossings of the specification's ranges, on the extracted core. None of
-these runs is in CI. Every figure below is from the extracted core with the
-gate_divider, bias and buffer schematics (signoff's status column reads
-"schematic" because these have no layout), on the revision with the tail
-mirror at a ratio of 44 (``doc/stress.rst``) and the divider's tap
-capacitors to vss (``doc/supply.rst``).
+crossings of the specification's ranges, on the extracted core and bias with
+the gate_divider and buffer schematics. None of these runs is in CI. Every
+figure below is from the present design, with M3 of 44 fingers of MI's
+1.25 um and the wide tail return (``doc/layout.rst``), made by ``make
+band-pushing`` and ``make crossings`` on the revision that the README's
+results come from. signoff's status column reads "schematic" because two of
+the listed cells have no layout.
 
 Pushing at the ends of the tune range
 -------------------------------------
@@ -26,16 +27,16 @@ tune only. The frequency is that before the step.
      - Tune 1.1 V (MHz)
    * - tt
      - 1
-     - 3.19 (at 2.573 GHz)
-     - 3.91 (at 2.411 GHz)
+     - 3.77 (at 2.533 GHz)
+     - 4.31 (at 2.377 GHz)
    * - slow
-     - 1
-     - 4.81 (at 2.503 GHz)
-     - 4.56 (at 2.349 GHz)
+     - 0
+     - 5.25 (at 2.515 GHz)
+     - 5.04 (at 2.357 GHz)
    * - fast
-     - 2
-     - 2.70 (at 2.581 GHz)
-     - 2.01 (at 2.425 GHz)
+     - 3
+     - 0.90 (at 2.515 GHz)
+     - 2.81 (at 2.369 GHz)
 
 Every step is within 6 MHz. With the tail mirror at 55 the step at fast and
 tune 0.1 V was 11.5 MHz, 2.58 GHz being above the band, where no calibrated
@@ -54,31 +55,38 @@ corner, at the corner's own temperature, in the calibrated code.
    * - Crossing
      - Process, vdd, temperature, passives
      - Pushing (MHz, at most 6)
+     - Pushing at 1.08 V (MHz, at most 6)
      - Calibrated code's margin (MHz, at least 0)
    * - slow_hot
      - ss, 1.08 V, 85 C, wcs
-     - 5.06
+     - 5.61
+     - 5.61
      - 32.3 (code 0)
    * - fast_cold
      - ff, 1.32 V, -20 C, bcs
-     - 2.92
-     - 32.8 (code 3)
+     - 3.40
+     - 5.83
+     - 32.7 (code 3)
    * - slow_high_supply
      - ss, 1.32 V, -20 C, wcs
-     - 4.78
-     - 35.0 (code 0)
+     - 5.15
+     - 5.09
+     - 34.6 (code 0)
    * - fast_low_supply
      - ff, 1.08 V, 85 C, bcs
-     - 5.53
-     - 28.8 (code 3)
+     - 5.95
+     - 5.95
+     - 29.2 (code 3)
    * - ss_passives_bcs
      - ss, 1.08 V, -20 C, bcs
-     - 4.79
-     - 10.6 (code 3)
+     - 5.18
+     - 5.18
+     - 10.3 (code 3)
    * - ff_passives_wcs
      - ff, 1.32 V, 85 C, wcs
-     - 3.65
-     - 12.9 (code 0)
+     - 4.47
+     - 6.21
+     - 12.4 (code 0)
 
 The coverage column is the calibrated code's transient margin, with the
 calibration rule (``doc/datasheet.rst``, Coarse bands) and the frequency plan
@@ -87,11 +95,23 @@ with CF at 27.55 by 25.4 um and the bit capacitors at 11.55 and 16.60 um
 as ``make crossings`` runs it (``signoff sim records/crossings.toml coverage
 --corner NAME --at temp=T --samples 0``). At every crossing the code that the
 rule picks from the estimate is the one it picks from the transients. The
-other columns are from the plan before it, which left 0.14 MHz of coverage
-with ff transistors and wcs passives at 85 C. The passives crossed against
-the transistors bind the plan at both ends, 12.9 MHz in code 0 with ff
-transistors and wcs passives and 10.6 MHz in code 3 with ss transistors and
-bcs passives.
+passives crossed against the transistors bind the plan at both ends,
+12.4 MHz in code 0 with ff transistors and wcs passives and 10.3 MHz in code
+3 with ss transistors and bcs passives.
+
+The pushing run of each crossing also runs at 1.08 V, because the row
+pushing_low_supply sets the supply there. At the fast, low-supply crossing
+(ff, 1.08 V, 85 C, bcs) the step is 5.95 MHz, the figure of that row, against
+5.84 MHz before the tail's mirror units were made equal (``doc/layout.rst``,
+Matching) and 5.53 MHz on the frequency plan before. With wcs passives at the
+same supply and temperature (ff, 1.08 V, 85 C, wcs, the ff_passives_wcs
+crossing at 1.08 V) it is 6.21 MHz, over the 6 MHz limit, and with ff
+transistors at 1.08 V and -20 C it is 5.83 MHz. At the fast process the
+step grows as the supply falls (3.40 to 5.83 MHz at -20 C, 4.47 to 6.21 MHz
+at 85 C with wcs passives); the cause was not split further in these runs.
+``signoff/pending`` lists the miss at ff, 1.08 V, 85 C, wcs, and the margin
+at low supply is work of the cancellation that lowers the tank's
+conversion.
 
 The enable bench at mid tune and the idle bench with the reference off, at
 the same crossings:
@@ -105,63 +125,70 @@ the same crossings:
      - Swing (mV, at least 400)
      - Power (mW)
      - Growth error (MHz, stretch at most 1)
-     - Settle time (ns, stretch at most 80)
+     - Settle time (ns, at most 80)
+     - Off-carrier line (dBc, at most -40)
      - Idle current (uA, at most 2)
      - Quiet (mV, at most 4)
    * - slow_hot
-     - 0.043
-     - 99.97
-     - 498
-     - 3.61
-     - 3.24, missed
-     - 16
-     - 0.096
-     - 0.018
-   * - fast_cold
-     - 0.032
-     - 99.99
-     - 583
-     - 5.50
-     - 5.50, missed
-     - 12
-     - 0.145
-     - 0.021
-   * - slow_high_supply
-     - 0.026
-     - 99.99
-     - 621
-     - 4.89
-     - 10.91, missed
-     - 14
-     - 0.085
-     - 0.019
-   * - fast_low_supply
-     - 0.018
-     - 99.99
-     - 490
-     - 4.12
-     - 6.76, missed
-     - 14
-     - 0.423
-     - 0.021
-   * - ss_passives_bcs
-     - 0.023
+     - 0.030
      - 99.96
-     - 437
-     - 3.50
-     - 1.12, missed
+     - 505
+     - 3.68
+     - 3.89, missed
+     - 16
+     - -92.9
+     - 0.097
+     - 0.051
+   * - fast_cold
+     - 0.025
+     - 99.97
+     - 581
+     - 5.56
+     - 9.16, missed
+     - 12
+     - -90.0
+     - 0.145
+     - 0.056
+   * - slow_high_supply
+     - 0.018
+     - 99.97
+     - 626
+     - 5.00
+     - 1.95, missed
      - 14
+     - -94.5
+     - 0.085
+     - 0.046
+   * - fast_low_supply
+     - 0.028
+     - 99.99
+     - 478
+     - 4.16
+     - 11.23, missed
+     - 16
+     - -93.2
+     - 0.429
+     - 0.060
+   * - ss_passives_bcs
+     - 0.029
+     - 99.99
+     - 441
+     - 3.58
+     - 1.41, missed
+     - 14
+     - -95.7
      - 0.116
-     - 0.022
+     - 0.055
    * - ff_passives_wcs
-     - 0.021
-     - 99.98
-     - 605
-     - 5.62
-     - 3.60, missed
-     - 14
-     - 0.423
-     - 0.017
+     - 0.022
+     - 99.97
+     - 587
+     - 5.67
+     - 8.36, missed
+     - 16
+     - -92.9
+     - 0.429
+     - 0.050
 
 Every enabled power is within the 5.8 mW that the power row holds at the
 typical corner. The growth error misses its 1 MHz stretch limit at every

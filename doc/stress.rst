@@ -234,10 +234,10 @@ counted window, at 81%, read 1.1 MHz. The error at half amplitude is about
 Records
 -------
 
-``make crossings`` and ``make band-pushing`` were repeated on this revision
-(``doc/crossings.rst``). Every pushing step stays within 6 MHz, 5.53 MHz at
-the worst crossing (ff, 1.08 V, 85 C, bcs), and the swing stays above 400 mV, with
-437 mV at the worst (ss, 1.08 V, -20 C, bcs). The coverage margin with ff
-transistors and wcs passives at 85 C falls from 2.7 to 0.14 MHz. ``make
-termination`` was not repeated, and its record (``doc/center_tap.rst``) is at
-the ratio of 55.
+``make crossings`` and ``make band-pushing`` were repeated on the revision
+with the ratio of 44. Every pushing step then stayed within 6 MHz, 5.53 MHz at
+the worst crossing (ff, 1.08 V, 85 C, bcs), and the swing stayed above
+400 mV, with 437 mV at the worst (ss, 1.08 V, -20 C, bcs). Both records were
+repeated again on the present design, and ``doc/crossings.rst`` gives their
+figures. ``make termination`` was not repeated, and its record
+(``doc/center_tap.rst``) is at the ratio of 55.
