@@ -156,7 +156,7 @@ Benches that name a net inside the core (ctap, noise, stress) use the extracted 
 
 ## CI time
 
-A clean-clone CI run of this revision (`.ci/run` with an empty HOME, nothing else on the machine) took 25.5 minutes on 8 cores and 147 CPU minutes, including the netlists, the layouts of the core and bias and their extraction, the tank lines' element, the Verilog-A model, pytest, the main job (`make enable`), `signoff run signoff/bias.toml` and `signoff run signoff/core.toml` (both SIGNOFF PASS) and `signoff run signoff/theta_tank.toml` (SIGNOFF OPEN: every row passes, and the fault supply_switch_polarity, listed in `signoff/pending`, is not caught because its patch slips the drawn bias's schematic only).
+A clean-clone CI run of this revision (`.ci/run` with an empty HOME, nothing else on the machine) took 26.8 minutes on 8 cores and 155 CPU minutes, including the netlists, the layouts of the core and bias and their extraction, the tank lines' element, the Verilog-A model, pytest (307 tests), the main job (`make enable`), and `signoff run` on `signoff/bias.toml`, `signoff/core.toml` and `signoff/theta_tank.toml`, each ending SIGNOFF PASS. The whole-circuit configuration takes 18 minutes for its rows and 2 minutes for its two planted faults, of which the supply-switch fault redraws and re-extracts bias.
 
 ## Planted faults
 
