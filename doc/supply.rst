@@ -269,9 +269,10 @@ Excursion after the step
 ------------------------
 
 The supply_excursion row (stretch, at most 50 MHz/V) reads the largest change
-over the 10 ns windows. Each figure below comes from ``signoff sim
-signoff/theta_tank.toml supply --corner CORNER`` on the extracted core, with
-the gate_divider and buffer schematics, at the tail ratio of 44.
+over the 10 ns windows. Each figure below comes from the supply bench of the
+whole ``signoff run signoff/theta_tank.toml`` on the extracted core and bias,
+with the gate_divider and buffer schematics, with M3 of 44 fingers of MI's
+1.25 um (``doc/layout.rst``, Matching).
 
 .. list-table::
    :header-rows: 1
@@ -281,25 +282,25 @@ the gate_divider and buffer schematics, at the tail ratio of 44.
      - slow
      - fast
    * - excursion_mhz_per_v, MHz/V
-     - 115.4
-     - 156.5
-     - 77.1
+     - 115.0
+     - 155.3
+     - 76.4
    * - df_excursion_mhz, MHz
-     - -2.31
-     - -3.13
-     - -1.54
+     - -2.30
+     - -3.10
+     - -1.53
    * - excursion_at_ns, ns
      - 1
      - 1
      - 1
    * - step_mhz_per_v, MHz/V
-     - 41.0
-     - 47.9
-     - 29.5
+     - 40.9
+     - 47.6
+     - 29.3
    * - settled_mhz_per_v, MHz/V
-     - 43.5
-     - 41.2
-     - 37.3
+     - 43.2
+     - 41.0
+     - 36.9
 
 At every corner the largest change is in the window from 1 to 11 ns after the
 step, 2.6 to 3.3 times the level 70 ns later, and the frequency falls with the
