@@ -2,9 +2,10 @@
 vsupply supply 0 {vdd}
 rsupply supply vddpin 0.5
 
-* device under test, coil and divider input loads
+* device under test, coil with a meter of the tail current at its center tap, and divider input loads
 xdut lp ln outp outn en tune b0 b1 irefpin vddpin 0 theta_tank
-xcoil lp ln vddpin coil
+xcoil lp ln coiltap coil
+vtailmeter vddpin coiltap 0
 xloadp outp 0 cap_cmim w=4.47e-6 l=4.47e-6 m=1
 xloadn outn 0 cap_cmim w=4.47e-6 l=4.47e-6 m=1
 

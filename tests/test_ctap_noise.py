@@ -47,7 +47,7 @@ def test_ctap_early_step(tmp_path):
     write_pushing(tmp_path / "step_large.dat", 2.409e9, 2.402e9, step=90e-9)
     assert ctap.figures(tmp_path)["reduction"] == pytest.approx(3.5, abs=0.1)
     with pytest.raises(MeasurementError, match="less than 20 ns after"):
-        pushing.figures(tmp_path, "step_small.dat")
+        pushing.reference_step(tmp_path, "step_small.dat")
 
 
 @pytest.mark.parametrize("missing, present", [("step_small.dat", "step_large.dat"),

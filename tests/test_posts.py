@@ -94,33 +94,80 @@ def test_signoff_dir_unset(monkeypatch):
 
 # pushing
 
-def write_pushing(folder, step, stop):
+# reference levels and tail shares of the staircase: 52% and 64% of the reference give a tail of
+# 55% and 65% of full, so the 60% point lies midway
+FIRST_STEP = T_ENABLE + 122e-9
+FULL_STEP = T_ENABLE + 205e-9
+STOP = T_ENABLE + 307e-9
+
+
+def write_pushing(folder, first=FIRST_STEP, full=FULL_STEP, stop=STOP, shares=(0.55, 0.65),
+                  frequencies=(2.412e9, 2.408e9, 2.403e9)):
     time = jittered_time(stop)
+    f_below, f_above, f_high = frequencies
+    iref = ramp(time, first, 26e-6, 32e-6) + ramp(time, full, 0.0, 18e-6)
+    tail = (2.2e-3 * (shares[0] + ramp(time, first, 0.0, shares[1] - shares[0])
+                      + ramp(time, full, 0.0, 1.0 - shares[1]))
+            + 0.3e-3 * np.sin(2 * np.pi * 2 * F0 * time))
     write_table(folder / "pushing.dat", {
         "time": time,
-        "tank": tone(time, [(0.0, 2.41e9, 0.28), (step, 2.406e9, 0.40), (step + 50e-9, 2.403e9, 0.46)]),
+        "tank": tone(time, [(0.0, f_below, 0.28), (first, f_above, 0.33), (full, 2.400e9, 0.40),
+                            (full + 50e-9, f_high, 0.46)]),
         "en": ramp(time, T_ENABLE, 0.0, 1.2),
-        "iref": ramp(time, step, 30e-6, 50e-6),
+        "iref": iref,
+        "tail": tail,
     })
 
 
 def test_pushing(tmp_path):
-    write_pushing(tmp_path, step=140e-9, stop=250e-9)
+    write_pushing(tmp_path)
     result = figures(run_post("pushing", tmp_path))
-    assert list(result) == ["f_low_ghz", "f_high_ghz", "df_mhz", "t_step_ns"]
+    assert list(result) == ["f_low_ghz", "f_high_ghz", "df_mhz", "t_step_ns", "tail_ma",
+                            "tail_below_pct", "tail_above_pct"]
     assert result["f_low_ghz"] == pytest.approx(2.410, abs=1e-5)
     assert result["f_high_ghz"] == pytest.approx(2.403, abs=1e-5)
     assert result["df_mhz"] == pytest.approx(7.0, abs=0.05)
-    assert result["t_step_ns"] == pytest.approx(140.0, abs=1e-3)
+    assert result["t_step_ns"] == pytest.approx(FULL_STEP * 1e9, abs=1e-3)
+    assert result["tail_ma"] == pytest.approx(2.2, abs=1e-3)
+    assert result["tail_below_pct"] == pytest.approx(55.0, abs=0.05)
+    assert result["tail_above_pct"] == pytest.approx(65.0, abs=0.05)
 
 
-@pytest.mark.parametrize("step, stop, message", [
-    (120e-9, 250e-9, "less than 20 ns after"),
-    (140e-9, 230e-9, "at least 100 ns needed"),
+def test_pushing_interpolates_at_sixty_percent(tmp_path):
+    """A bracket that is not centred on 60% must not give the midpoint of its two frequencies."""
+    write_pushing(tmp_path, shares=(0.58, 0.68), frequencies=(2.409e9, 2.404e9, 2.401e9))
+    result = figures(run_post("pushing", tmp_path))
+    assert result["f_low_ghz"] == pytest.approx(2.408, abs=1e-5)
+    assert result["df_mhz"] == pytest.approx(7.0, abs=0.05)
+
+
+@pytest.mark.parametrize("shares, message", [
+    ((0.61, 0.65), "does not bracket 60%"),
+    ((0.55, 0.59), "does not bracket 60%"),
+    ((0.65, 0.55), "does not bracket 60%"),
 ])
-def test_pushing_step_out_of_place(tmp_path, step, stop, message):
-    write_pushing(tmp_path, step, stop)
+def test_pushing_tail_out_of_bracket(tmp_path, shares, message):
+    write_pushing(tmp_path, shares=shares)
     assert_fails(run_post("pushing", tmp_path), message)
+
+
+@pytest.mark.parametrize("first, full, stop, message", [
+    (FIRST_STEP - 2e-9, FULL_STEP, STOP, "too soon after enable"),
+    (FIRST_STEP, FIRST_STEP + 78e-9, STOP, "too soon after the first reference step"),
+    (FIRST_STEP, FULL_STEP, FULL_STEP + 99e-9, "too soon after the full reference step"),
+])
+def test_pushing_step_out_of_place(tmp_path, first, full, stop, message):
+    write_pushing(tmp_path, first, full, stop)
+    assert_fails(run_post("pushing", tmp_path), message)
+
+
+def test_pushing_without_tail_column(tmp_path):
+    write_pushing(tmp_path)
+    table = (tmp_path / "pushing.dat").read_text().splitlines()
+    # drop the last column, the tail current
+    (tmp_path / "pushing.dat").write_text("\n".join(line[:line.rindex("  ")] if index else line.replace("tail", "")
+                                                    for index, line in enumerate(table)))
+    assert_fails(run_post("pushing", tmp_path), "missing column tail")
 
 
 # coverage

@@ -240,7 +240,7 @@ def plot_pushing(run, target):
         centers, change = pushing_track(Path(run) / "pushing" / corner / "pushing.dat")
         axes.plot(centers, change, color=f"C{index}", marker="o", markersize=1.5, linewidth=0.8, label=corner)
     axes.axvline(0, color="0.3", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("time after the tail step from 60% to 100% (ns)")
+    axes.set_xlabel("time after the reference steps to its full value (ns)")
     axes.set_ylabel(f"frequency change per {PUSHING_WINDOW * 1e9:g} ns window (MHz)")
     axes.set_title("Pushing at mid tune, extracted core (signoff run, bench pushing)", fontsize=10)
     axes.grid(True, linewidth=0.3)
