@@ -41,7 +41,7 @@ Ports
      - Ground of Cct, resistor bodies and wire loads
    * - gate_divider
      - g0, g1, g2, g3
-     - Gate biases of the four pairs, 0, 0.04, 0.16 and 0.24 of vdd
+     - Gate biases of the four pairs, 0 and about 0.045, 0.18 and 0.27 of vdd at 27 C, rising with temperature
    * - gate_divider
      - vdd, vss
      - Supply of the divider and the tap capacitors
@@ -73,9 +73,12 @@ Sizes
    * - Wire loads
      - none in the schematic
      - The drawn core's extraction gives them (``doc/layout.rst``)
-   * - Divider R1 to R4
-     - rhigh w = 0.5 um, l = 138, 414, 276 and 2622 um
-     - 11.2 Mohm in the ratio 1 : 3 : 2 : 19, so the taps sit at 0.04, 0.16 and 0.24 of vdd and the string draws 0.18 uA at fast, 1.32 V, 85 C
+   * - Divider R1 to R3
+     - rppd w = 0.5 um, l = 630, 1890 and 1260 um
+     - Units of 630 um in the ratio 1 : 3 : 2 below the taps. rppd rises with temperature (+170 ppm/K) against rhigh above them, so the taps rise with temperature (see Gate taps)
+   * - Divider R4
+     - rhigh w = 0.5 um, l = 1613 um
+     - 7.1 Mohm in all at tt, 27 C, with the taps at 0.045, 0.179 and 0.269 of vdd. rhigh falls with temperature (-2300 ppm/K). The string draws 0.17 uA at tt and 0.26 uA at fast, 1.32 V, 85 C
    * - g0 strap R5
      - rsil 2 um x 0.5 um, about 6 ohm
      - g0 is vss, and the strap keeps it a separate port
@@ -167,14 +170,26 @@ and 0.55 V.
 Gate taps
 ---------
 
-The taps were chosen on the large-signal C-V tables of the seven conditions,
-with peak swings of 0.2, 0.28, 0.46 and 0.55 V. Among all tap sets whose
-smallest tuning slope stays above 16 fF/V, 0, 0.04, 0.16 and 0.24 of vdd has
-the lowest peak slope. Higher taps, as 0, 0.125, 0.25 and 0.375, spread the
+The taps were first chosen on the large-signal C-V tables of the seven
+conditions, with peak swings of 0.2, 0.28, 0.46 and 0.55 V. Among all tap sets
+whose smallest tuning slope stays above 16 fF/V, 0, 0.04, 0.16 and 0.24 of
+vdd has the lowest peak slope. Higher taps, as 0, 0.125, 0.25 and 0.375, spread the
 gain further up but put the upper pairs deep on the depletion side at low
 tune, and the curve then falls by up to 14 fF/V there. The transitions lie
 between tune 0.3 and 0.9 V, so the tuning gain is low at both ends of the
 window.
+
+With taps that are fixed fractions of vdd, the 60% to 100% tail step moved the
+frequency by up to 6.96 MHz at 1.08 V and 85 C, because the lower taps put
+the pairs deeper into inversion at mid tune, where their conversion adds to
+the cross-coupled pair's. The best taps follow the PMOS threshold, higher
+when hot and lower when cold or slow. The divider therefore has rppd below
+the taps and rhigh above them. The taps sit at 0.041, 0.165 and 0.247 of vdd
+at -20 C, close to the first choice, and rise to 0.050, 0.199 and 0.298 at
+85 C (tt). The passives' corners move them the same way as the threshold,
+to 0.224 of vdd for g3 at slow, -20 C and 0.338 at fast, 85 C. These are the
+operating points of the cv bench in ``signoff run signoff/theta_tank.toml``
+(``doc/design_failures.rst``, Pushing at the low supply).
 
 Center tap
 ----------

@@ -177,56 +177,57 @@ signoff/theta_tank.toml``):
      - -20
      - 1
      - 1
-     - 23.5
-     - 21.1
+     - 24.9
+     - 20.8
      - 1
      - 0
    * - tt
      - 85
      - 1
      - 1, 2
-     - 14.0
-     - 15.8
+     - 14.7
+     - 14.8
      - 1
      - 0
    * - slow
      - -20
      - 0
      - 0
-     - 31.6
-     - 35.9
+     - 29.8
+     - 36.2
      - 0
      - 0
    * - slow
      - 85
      - 0
      - 0
-     - 30.9
-     - 32.3
+     - 32.0
+     - 31.7
      - 0
      - 0
    * - fast
      - -20
      - 3
      - 3
-     - 31.1
-     - 32.8
+     - 29.7
+     - 31.9
      - 3
      - 0
    * - fast
      - 85
      - 3
      - 3
-     - 25.4
-     - 27.9
+     - 25.3
+     - 26.1
      - 3
      - 0
 
 At tt, 85 C the bench also simulated code 2, which misses the band in
 transient. Each coverage run takes one or two 100 ns transients, against two
 140 ns transients for the bench before the rule. The estimate's offsets were
-measured on the plan before the present bank sizes, and with the present plan
-it still picks the transients' code at every corner, temperature and crossing.
+measured on the plan before the present bank sizes and divider, and with the
+present design it still picks the transients' code at every corner,
+temperature and crossing.
 
 The table below applies the same rule to the model's tuning curves of every
 code (``make sweeps``, ``doc/sweeps.csv``, frequencies at tune 0.1 and 1.1 V
@@ -237,8 +238,8 @@ row (``doc/model.rst``).
 .. include:: datasheet_coverage.rst
 
 At the six crossings of ``records/crossings.toml``, outside the three
-corners, the calibrated code holds the band by 10.6 MHz (ss transistors, bcs
-passives, 1.08 V, -20 C) to 35.0 MHz in transient, and the estimate picks the
+corners, the calibrated code holds the band by 9.5 MHz (ss transistors, bcs
+passives, 1.08 V, -20 C) to 35.1 MHz in transient, and the estimate picks the
 transients' code at every crossing (``doc/crossings.rst``).
 
 Rows
@@ -266,8 +267,8 @@ The amplitude term is the 60% to 100% pushing step scaled to the stated 5%
 tail change. The supply term is the supply excursion at the stated 10 mV, the
 largest frequency change per volt over 10 ns windows sliding 1 ns from a
 supply step to the end of the burst (row supply_excursion). It gives
-1.55 MHz at slow, so the root-sum-square (1.69 MHz) and the worst-case sum
-(2.47 MHz) both exceed the 1 MHz main figure until the excursion is lowered.
+1.60 MHz at slow, so the root-sum-square (1.73 MHz) and the worst-case sum
+(2.45 MHz) both exceed the 1 MHz main figure until the excursion is lowered.
 Before the budget took the excursion, its supply term was supply_step, the
 level 70 to 90 ns after the step (0.48 MHz), and the root-sum-square was
 within 1 MHz.

@@ -336,3 +336,51 @@ the middle substrate-tie ring, and the kit's deck gave 48 errors of pSD.j
 The middle ring, shared by the tail ring and the quad ring, now has 0.30 um
 of diffusion in place of 0.36 um and sits 0.02 um higher, and the tail row
 0.05 um lower, which keeps the ring's pSD 0.3 um from the gates of both rows.
+
+Pushing at the low supply
+-------------------------
+
+The pushing bench first stepped the reference from 30 to 50 uA and took that
+for the tail step. At 30 uA the tail reads 60.2 to 63.0% of its 50 uA value,
+so the bench's step was up to 8% short. With the tail itself stepped from 60%
+to 100% (``benches/pushing.sp``), the step at 1.08 V was 6.96 MHz at tt and
+85 C, 6.57 MHz at ff, 85 C and 6.19 MHz at ff, -20 C, against 6 MHz
+(``signoff sim signoff/theta_tank.toml pushing --corner tt,fast --at
+vdd=1.08 --at temp=-20,85 --samples 0``).
+
+The divider's taps were fractions of vdd, so at 1.08 V they sat 10% lower
+against the fixed tune voltage and the varactor pairs moved deeper into
+inversion, where their conversion adds to the cross-coupled pair's loss of
+capacitance with swing. In a copy of the earlier bench's deck at tt, 1.08 V,
+85 C, code 1, a divider fed from its own 1.2 V source took the step from 6.52
+to 5.60 MHz, the bank's and the buffer's supply at 1.2 V moved it by 0.04 MHz
+at most, and 1.5 pF more on each center tap took it only to 6.17 MHz. The
+best taps move with the PMOS threshold, higher when hot and lower when cold
+or slow.
+
+The attempts, each in the pushing bench at tt, ss (wcs) and ff (bcs), 1.08 and
+1.32 V, -20 and 85 C (``signoff sim signoff/theta_tank.toml pushing --corner
+tt,slow,fast --at vdd=1.08,1.32 --at temp=-20,85 --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Divider
+     - Worst step
+     - Result
+   * - rhigh string, taps 0.04, 0.16 and 0.24 of vdd
+     - 6.96 MHz (tt, 1.08 V, 85 C), from the run above at 1.08 V alone
+     - missed
+   * - rhigh string, taps 0.05, 0.20 and 0.30 of vdd
+     - 6.72 MHz (ss, 1.32 V, -20 C), 6.07 MHz at 1.08 V
+     - missed, every hot crossing within 5.11 MHz
+   * - rppd below the taps and rhigh above, taps 0.041 to 0.050, 0.165 to
+       0.199 and 0.247 to 0.298 of vdd from -20 to 85 C at tt
+     - 5.22 MHz (ss, 1.08 V, -20 C)
+     - met
+
+The taps now rise with temperature, because rhigh falls (-2300 ppm/K) and
+rppd rises (+170 ppm/K). The passives' corners shift them the same way as the
+threshold, lower at wcs and higher at bcs. With the passives crossed against
+the transistors the taps move against the threshold, and ff transistors with
+wcs passives at 1.08 V and 85 C still read 6.07 MHz (``doc/crossings.rst``).

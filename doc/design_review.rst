@@ -415,7 +415,7 @@ divider and the frequency while the swing grows, and stay open
      - The range is not widened. The bank's steps are smaller (C0 11.55 um,
        C1 16.60 um, CF 27.55 by 25.4 um), so the code step falls from 53 to
        71 MHz to 37 to 50 MHz, and the calibrated code holds the band by at
-       least 10.6 MHz at every corner and crossing
+       least 9.5 MHz at every corner and crossing
        (``doc/design_failures.rst``, Frequency plan).
      - supply_step and supply_settled, binding; coverage_calibrated; the
        phase_noise stretch row.
@@ -563,8 +563,15 @@ the swing grows, and stay open (``signoff/pending``).
      - minor
      - A project row on it.
      - Project row off_carrier, at most -40 dBc at every corner and tune
-       0.1, 0.6 and 1.1 V, binding (-92.0 dBc at worst in ``signoff run
+       0.1, 0.6 and 1.1 V, binding (-90.9 dBc at worst in ``signoff run
        signoff/theta_tank.toml``).
+   * - R38
+     - The pushing bench stepped the reference, not the tail, and at 1.08 V
+       the true step reached 6.96 MHz.
+     - serious
+     - The bench interpolates at a 60% tail, and the divider's taps rise with
+       temperature.
+     - pushing_low_supply, pushing_typical_low_supply; ``make crossings``.
 
 Changes after review
 --------------------
@@ -572,8 +579,8 @@ Changes after review
 The design departs from the plan in a few places, each for a reason shown by
 simulation of the schematics.
 
-- The gate taps are 0, 0.04, 0.16 and 0.24 of vdd, not 0, 0.15, 0.30 and
-  0.45 V (S1).
+- The gate taps are 0 and about 0.045, 0.18 and 0.27 of vdd at 27 C, rising
+  with temperature, not 0, 0.15, 0.30 and 0.45 V (S1, R38).
 - The tap capacitors are thick-oxide sg13_hv_pmos. A thin-oxide capacitor of
   the size S3 needs leaks about 0.7 uA at fast, 85 C, and every nA moves a tap
   by about 2 mV.

@@ -73,7 +73,7 @@ Sizes
    * - cross_pair
      - M1, M2
      - w = 180 um, l = 0.13 um, ng = 72
-     - Loop gain of 2.33, 2.44 and 2.22 at tt, slow and fast with the 2.2 mA tail (``signoff sim signoff/theta_tank.toml startup --corner tt,slow,fast``, extracted core). A wider pair enters triode at the swing peaks, and its capacitance then grows with the tail current.
+     - Loop gain of 2.34, 2.44 and 2.25 at tt, slow and fast with the 2.2 mA tail (``signoff sim signoff/theta_tank.toml startup --corner tt,slow,fast``, extracted core). A wider pair enters triode at the swing peaks, and its capacitance then grows with the tail current.
    * - cross_pair
      - M3
      - w = 55 um, l = 0.18 um, ng = 44

@@ -174,11 +174,11 @@ curves.
 
 .. include:: sweeps_table.rst
 
-At all 27 points the model is within 0.11 to 0.26% of the extracted core, so
+At all 27 points the model is within 0.15 to 0.29% of the extracted core, so
 model_tune_limits and model_agreement are met at every corner and
 temperature compared, and model_tune_limits is within its 0.3% aim. No
 tuning curve of any code reverses, and the gain ratio in the calibrated code
-is 1.31 to 1.87. Before the tuning fit, the same bench on the previous plan
+is 1.27 to 1.76. Before the tuning fit, the same bench on the previous plan
 gave 0.70 to 1.50% at the tune limits (tt, slow and fast at their own
 temperatures), when the varactor charge was the varactor_pair schematic's and
 the cross-coupled pair had no capacitance of its own. The model was compared
@@ -192,14 +192,14 @@ Planted fault
 -------------
 
 ``tests/faults/divider_decimal_slip.patch`` enters the top resistor of
-gate_divider as 262.2 um in place of 2622 um. A slip in a leaf of the core is
+gate_divider as 161.3 um in place of 1613 um. A slip in a leaf of the core is
 stopped by signoff before any figure, because the extracted core no longer
 matches the core's schematic. A slip in the divider reaches the model through
 its gate biases, and the reference shares it, so model agreement does not see
 it. The patched copy was run with the model bench before the fault entry was
 added, and again on this revision (``signoff sim signoff/theta_tank.toml
-model --corner tt``, then slow and fast, on a patched copy). The table is
-from the second run:
+model --corner tt,slow,fast`` on a patched copy). The table is from the
+second run:
 
 .. list-table::
    :header-rows: 1
@@ -211,19 +211,19 @@ from the second run:
      - Coverage margin (MHz)
    * - tt
      - 4
-     - 0.18
-     - 0.24
-     - -2.5
+     - 0.21
+     - 0.26
+     - -18.0
    * - slow
      - 4
-     - 0.25
-     - 0.30
-     - 4.9
+     - 0.26
+     - 0.31
+     - -1.7
    * - fast
      - 0
-     - 0.18
-     - 0.23
-     - -3.7
+     - 0.21
+     - 0.20
+     - -15.6
 
 The monotonic row catches it at tt and slow, so the fault entry names that
 row.

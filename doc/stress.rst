@@ -109,7 +109,7 @@ code and 1.620 and 1.620 V in code 0, at -20 and 85 C. M3 was then redrawn as
 1 um had given 2 to 3.5% less than 44 times MI's current through the
 narrow-width effect, so the tail now gives its full 2.2 mA. The whole
 ``signoff run signoff/theta_tank.toml`` on the present design gives 1.592
-and 1.590 V in the picked code and 1.628 and 1.626 V in code 0, at -20 and
+and 1.591 V in the picked code and 1.628 and 1.626 V in code 0, at -20 and
 85 C, every one the gate-bulk voltage of the cross-coupled pair. The row is
 met with 22 mV to spare.
 
@@ -234,10 +234,12 @@ counted window, at 81%, read 1.1 MHz. The error at half amplitude is about
 Records
 -------
 
-``make crossings`` and ``make band-pushing`` were repeated on the revision
-with the ratio of 44. Every pushing step then stayed within 6 MHz, 5.53 MHz at
-the worst crossing (ff, 1.08 V, 85 C, bcs), and the swing stayed above
-400 mV, with 437 mV at the worst (ss, 1.08 V, -20 C, bcs). Both records were
-repeated again on the present design, and ``doc/crossings.rst`` gives their
-figures. ``make termination`` was not repeated, and its record
-(``doc/center_tap.rst``) is at the ratio of 55.
+``make crossings`` and ``make band-pushing`` were repeated on the present
+design, and ``doc/crossings.rst`` gives their figures. The pushing bench there
+steps the tail from 60% to 100%. Every step with the transistors' own
+passives stays within 6 MHz, 5.22 MHz at the worst crossing (ss, 1.08 V,
+-20 C, wcs), and ff transistors with wcs passives at 1.08 V and 85 C read
+6.07 MHz (``signoff/pending``). The swing stays above 400 mV, with 441 mV at
+the worst (ss, 1.08 V, -20 C, bcs). ``make termination`` was not repeated,
+and its record (``doc/center_tap.rst``) is at the ratio of 55 with the
+earlier bench, which stepped the reference.

@@ -1,8 +1,10 @@
 Supply pushing
 ==============
 
-The gate_divider cell biases the gates of the four varactor pairs at 0, 0.04,
-0.16 and 0.24 of vdd with an always-on rhigh string of 11.2 Mohm. Each of the
+The gate_divider cell biases the gates of the four varactor pairs at 0 and
+about 0.045, 0.18 and 0.27 of vdd (tt, 27 C) with an always-on string of
+7.1 Mohm, rppd below the taps and rhigh above them, so that the taps rise with
+temperature (``doc/center_tap.rst``). Each of the
 taps g1 to g3 is held by a capacitor between the tap and vss: an sg13_hv_pmos
 of 1250 um by 4 um with its gate on the tap and source, drain and well on
 vss, and a cap_cmim of 72 um square that is to be drawn over it. Together
@@ -14,8 +16,9 @@ coil's center tap. Each tap then takes a share of the step by charge sharing
 through the coupling capacitors of its pair's two gate nodes, about 3 pF
 against the 17 pF of the tap, so the taps move by about 14% of the step at once
 (2.8 to 3.0 mV for a 20 mV step at tt and slow). The string then moves them
-towards their share of the step (0.04 to 0.24) with time constants of up to
-about 80 us at the slow corner. The center taps stay at the tune voltage. With
+towards their share of the step (0.04 to 0.34) with time constants of up to
+about 50 us at the slow corner, as estimated from the string's resistance and
+the tap capacitance. The center taps stay at the tune voltage. With
 the taps held by 0.4 nF each, the step figure at tt falls from 40.0 to
 12.5 MHz/V, so about two thirds of what is left 70 ns after the step is this
 charge sharing, and the rest is the dependence of the rest of the tank on vdd.
@@ -26,7 +29,7 @@ of the step adds to it.
 Tap capacitors
 --------------
 
-The taps sit at 0.04 to 0.32 V, where no MOS capacitor from tap to vss is in
+The taps sit at 0.04 to 0.45 V, where no MOS capacitor from tap to vss is in
 inversion. The densities below come from AC analyses with the kit's models at
 the three corners and the taps' voltages: of each device alone at 1 MHz, and
 of the former divider at each tap at 10 MHz.
@@ -198,8 +201,9 @@ and settings that the table names.
      -
      -
 
-The table was made with the tail mirror at its former ratio of 55. At the
-ratio of 44 (``doc/stress.rst``) the whole ``signoff run
+The table was made with the tail mirror at its former ratio of 55 and taps at
+fixed fractions of vdd. With the ratio of 44 (``doc/stress.rst``) and the
+taps rising with temperature (``doc/center_tap.rst``), the whole ``signoff run
 signoff/theta_tank.toml`` on this revision gives the figures below, with the
 same benches on the extracted core.
 
@@ -212,35 +216,36 @@ same benches on the extracted core.
      - slow
      - fast
    * - supply_step (supply), MHz/V
-     - at most 50 (stretch)
-     - 40.9
-     - 44.0
-     - 31.2
+     - at most 50
+     - 38.2
+     - 49.6
+     - 24.1
    * - supply_settled (supply), MHz/V
-     - at most 50 (stretch)
-     - 44.2
-     - 39.2
-     - 38.9
+     - at most 50
+     - 43.5
+     - 41.3
+     - 40.1
    * - tap_drift (drift), MHz
      - at most 1
-     - 0.030
-     - 0.035
-     - 0.025
+     - 0.021
+     - 0.040
+     - 0.026
    * - pushing_taps_settled (drift), MHz
      - at most 6
-     - 4.12
-     - 4.64
-     - 3.48
+     - 3.75
+     - 5.09
+     - 1.53
    * - phase_noise (noise), dBc/Hz
      - at most -112 (stretch)
-     - -111.44
-     - -111.78
-     - -112.60
+     - -112.00
+     - -110.73
+     - -113.73
 
-idle_current is 0.495 uA at fast with the reference off in the same run.
-The settled figure is 4 to 7 MHz/V higher than at the ratio of 55, and its
-share of that change between the smaller swing and the pair's lower gm was
-not separated. Both supply rows stay within their 50 MHz/V.
+idle_current is 0.577 uA at fast with the reference off in the same run, of
+which the divider's string draws 0.26 uA. The settled figure is 6 to 7.5 MHz/V
+higher than in the table above, and the shares of the tail ratio and of the
+taps in that change were not separated. Both supply rows stay within their
+50 MHz/V, supply_step at slow by 0.45 MHz/V.
 
 In every case the frequency falls with the supply. 70 ns after the step the
 mended divider leaves 29 to 46 MHz/V, five to six times less than before, and
@@ -272,7 +277,7 @@ The supply_excursion row (stretch, at most 50 MHz/V) reads the largest change
 over the 10 ns windows. Each figure below comes from the supply bench of the
 whole ``signoff run signoff/theta_tank.toml`` on the extracted core and bias,
 with the gate_divider and buffer schematics, with M3 of 44 fingers of MI's
-1.25 um (``doc/layout.rst``, Matching).
+1.25 um (``doc/layout.rst``, Matching) and the taps rising with temperature.
 
 .. list-table::
    :header-rows: 1
@@ -282,28 +287,28 @@ with the gate_divider and buffer schematics, with M3 of 44 fingers of MI's
      - slow
      - fast
    * - excursion_mhz_per_v, MHz/V
-     - 115.0
-     - 155.3
-     - 76.4
+     - 109.6
+     - 160.1
+     - 67.9
    * - df_excursion_mhz, MHz
-     - -2.30
-     - -3.10
-     - -1.53
+     - -2.19
+     - -3.20
+     - -1.36
    * - excursion_at_ns, ns
      - 1
      - 1
      - 1
    * - step_mhz_per_v, MHz/V
-     - 40.9
-     - 47.6
-     - 29.3
+     - 38.2
+     - 49.6
+     - 24.1
    * - settled_mhz_per_v, MHz/V
-     - 43.2
-     - 41.0
-     - 36.9
+     - 43.5
+     - 41.3
+     - 40.1
 
 At every corner the largest change is in the window from 1 to 11 ns after the
-step, 2.6 to 3.3 times the level 70 ns later, and the frequency falls with the
+step, 2.8 to 3.2 times the level 70 ns later, and the frequency falls with the
 supply there too. A droop of 3 mV during a burst moves the frequency by up to
-0.47 MHz within the first 11 ns. The row misses at every corner, so it stays
+0.48 MHz within the first 11 ns. The row misses at every corner, so it stays
 a stretch row until it is met everywhere.

@@ -39,7 +39,7 @@ DESIGN = dict(coupling=COUPLING, tap=TAP_CANDIDATES[2], gate_load=5e-15, tap_loa
               tank_load=12e-15)
 R_TAP = 800.0
 R_GATE = 4.7e3
-RATIOS = (0.0, 0.04, 0.16, 0.24)
+RATIOS = (0.0, 0.045, 0.179, 0.269)
 
 # fit
 FIT_DEGREE = 24

@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {rhigh string in units of 138 um (1, 3, 2, 19): taps at 0.04, 0.16 and 0.24 of vdd, 0.18 uA at bcs, 1.32 V, 85 C} -40 -300 0 0 0.2 0.2 {}
+T {rppd units of 630 um below the taps (1, 3, 2) and rhigh on top, 7.1 Mohm: rhigh falls and rppd rises with temperature, so the taps rise from 0.041, 0.165 and 0.247 of vdd at -20 C to 0.050, 0.199 and 0.298 at 85 C (tt), 0.17 uA at tt and 0.26 uA at bcs, 1.32 V, 85 C} -40 -300 0 0 0.2 0.2 {}
 T {g0 is vss, strapped by rsil so that the port is its own net} -40 -260 0 0 0.2 0.2 {}
 T {wire loads: routing from the divider to the core's gate ports} -40 -220 0 0 0.2 0.2 {}
 T {tap capacitors to vss, so that a fast supply step leaves the taps and the varactor gates where they are} 980 -140 0 0 0.2 0.2 {}
-T {16 pF or more per tap (16.4 to 18.3 pF over the corners), so the 16 fC drawn by a pair at start-up moves a tap by 1 mV} 980 -120 0 0 0.2 0.2 {}
-T {M1 to M3: 1250 um by 4 um, 8.9 to 10.5 pF, in depletion at the taps' 0.04 to 0.32 V (1.8 to 2.1 fF/um2)} 980 60 0 0 0.2 0.2 {}
+T {16 pF or more per tap, so the 16 fC drawn by a pair at start-up moves a tap by 1 mV} 980 -120 0 0 0.2 0.2 {}
+T {M1 to M3: 1250 um by 4 um, 9.1 to 11.6 pF at the taps' 0.04 to 0.45 V (1.8 to 2.3 fF/um2)} 980 60 0 0 0.2 0.2 {}
 T {thick oxide, because thin oxide would leak into these megohm nodes at 85 C} 980 80 0 0 0.2 0.2 {}
 T {C5 to C7: 72 um square, 7.0 to 8.6 pF, to be drawn over M1 to M3, so that a tap takes about the area of a MOS capacitor alone} 980 240 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -100 0 0 {name=p1 lab=g0}
@@ -18,16 +18,16 @@ C {iopin.sym} -200 -60 0 0 {name=p3 lab=g2}
 C {iopin.sym} -200 -40 0 0 {name=p4 lab=g3}
 C {iopin.sym} -200 -20 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 0 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=138e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=630e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=g1}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=vss}
-C {sg13g2_pr/rhigh.sym} 160 0 0 0 {name=R2 w=0.5e-6 l=414e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 160 0 0 0 {name=R2 w=0.5e-6 l=1890e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 -30 0 1 {name=l3 lab=g2}
 C {lab_pin.sym} 160 30 0 1 {name=l4 lab=g1}
-C {sg13g2_pr/rhigh.sym} 320 0 0 0 {name=R3 w=0.5e-6 l=276e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 0 0 0 {name=R3 w=0.5e-6 l=1260e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=g3}
 C {lab_pin.sym} 320 30 0 1 {name=l6 lab=g2}
-C {sg13g2_pr/rhigh.sym} 480 0 0 0 {name=R4 w=0.5e-6 l=2622e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 480 0 0 0 {name=R4 w=0.5e-6 l=1613e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 480 30 0 1 {name=l8 lab=g3}
 C {sg13g2_pr/rsil.sym} 800 0 0 0 {name=R5 w=2e-6 l=0.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}

@@ -51,7 +51,12 @@ let tap2 = v(g2)[last]
 let tap3 = v(g3)[last]
 let tap0 = v(g0)[last]
 let supply = v(vddpin)[last]
-let tuned = v(tune)[last]
+* the tune pin carries the center taps' second-harmonic ripple, so its level is the mean of the last 10 ns
+let finish = time[last]
+let start = finish - 10e-9
+let tuned = 0
+meas tran tune_mean avg v(tune) from=$&start to=$&finish
+let tuned = tune_mean
 echo "taps $&tap0 $&tap1 $&tap2 $&tap3 supply $&supply tune $&tuned"
 .endc
 .end

@@ -44,47 +44,48 @@ The core (four varactor_pair, capacitor_bank and cross_pair) and bias are drawn 
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
-| function_typ, frequency error 100 ns after enable | at most 1 MHz | 0.025 MHz | tt, tune 0.6 V | extracted core |
-| settle_frequency | at most 1 MHz | 0.038 MHz | tt, tune 1.1 V (9 runs) | extracted core |
+| function_typ, frequency error 100 ns after enable | at most 1 MHz | 0.024 MHz | tt, tune 0.6 V | extracted core |
+| settle_frequency | at most 1 MHz | 0.036 MHz | fast, tune 0.1 V (9 runs) | extracted core |
 | settle_amplitude, share of final amplitude | at least 90% | 99.96% | slow, tune 1.1 V (9 runs) | extracted core |
-| coverage, band margin within one code | at least 0 MHz | 15.9 MHz | tt, 85 C | extracted core |
-| pushing, 60% to 100% tail | at most 6 MHz | 5.09 MHz | slow | extracted core |
-| pushing_mismatch, 10 samples | at most 6 MHz | 4.81 MHz | tt, sample 6 | extracted core |
-| swing, differential output peak | at least 400 mV | 505 mV | slow, 85 C | extracted core |
-| power | at most 5.8 mW | 4.56 mW | tt | extracted core |
-| idle_current, reference off | at most 2 uA | 0.50 uA | fast | extracted core |
-| quiet, output swing when disabled | at most 4 mV | 0.074 mV | tt | extracted core |
-| startup, small-signal loop gain | at least 2 | 2.22 | fast (code 3) | extracted core |
+| coverage, band margin within one code | at least 0 MHz | 14.8 MHz | tt, 85 C | extracted core |
+| pushing, 60% to 100% tail | at most 6 MHz | 5.22 MHz | slow | extracted core |
+| pushing_mismatch, 10 samples | at most 6 MHz | 4.33 MHz | tt, sample 1 | extracted core |
+| swing, differential output peak | at least 400 mV | 506 mV | slow, 85 C | extracted core |
+| power | at most 5.8 mW | 4.57 mW | tt | extracted core |
+| idle_current, reference off | at most 2 uA | 0.58 uA | fast | extracted core |
+| quiet, output swing when disabled | at most 4 mV | 0.067 mV | tt | extracted core |
+| startup, small-signal loop gain | at least 2 | 2.25 | fast (code 3) | extracted core |
 | monotonic, tuning-gain reversals of every code | 0 | 0 | every corner | model |
-| model_agreement, model against extracted core at mid tune | at most 1% | 0.29% | slow | model and extracted core |
-| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -111.25 dBc/Hz, missed | tt | extracted core |
-| kvco_ratio (stretch), largest over smallest tuning gain in the band | at most 2 | 1.65 | tt | model |
+| model_agreement, model against extracted core at mid tune | at most 1% | 0.28% | slow | model and extracted core |
+| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -110.73 dBc/Hz, missed | slow | extracted core |
+| kvco_ratio (stretch), largest over smallest tuning gain in the band | at most 2 | 1.62 | tt | model |
 
 The project adds rows of its own:
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
-| coverage_calibrated, transient band margin of the code that the calibration rule picks | at least 0 MHz | 15.9 MHz | tt, 85 C | extracted core |
+| coverage_calibrated, transient band margin of the code that the calibration rule picks | at least 0 MHz | 14.8 MHz | tt, 85 C | extracted core |
 | model_tune_limits, model against extracted core at tune 0.1 and 1.1 V | at most 1% | 0.29% | slow | model and extracted core |
 | tuning_monotonic, reversals of the large-signal tuning curve from the transistor C-V | 0 | 0 | every corner at -20 and 85 C | varactor_pair schematic |
-| tap_drift, settled against held divider taps | at most 1 MHz | 0.033 MHz | tt | extracted core |
-| pushing_taps_settled | at most 6 MHz | 5.05 MHz | slow | extracted core |
-| pushing_low_supply, 60% to 100% tail at the fast corner and 1.08 V | at most 6 MHz | 5.95 MHz | fast, 1.08 V | extracted core |
-| startup_mismatch, loop gain of 20 mismatch samples | at least 2 | 2.10 | fast, sample 1 | extracted core |
-| off_carrier, strongest line 5 to 100 GHz off the carrier's harmonics | at most -40 dBc | -92.0 dBc | fast, tune 1.1 V (9 runs) | extracted core |
+| tap_drift, settled against held divider taps | at most 1 MHz | 0.040 MHz | slow | extracted core |
+| pushing_taps_settled, reference stepped from 30 to 50 uA with the divider taps held | at most 6 MHz | 5.09 MHz | slow | extracted core |
+| pushing_low_supply, 60% to 100% tail at the fast corner, 1.08 V, -20 and 85 C | at most 6 MHz | 4.43 MHz | fast, 1.08 V, -20 C |
+| pushing_typical_low_supply, 60% to 100% tail at tt, 1.08 V and 85 C | at most 6 MHz | 4.93 MHz | tt, 1.08 V, 85 C | extracted core |
+| startup_mismatch, loop gain of 20 mismatch samples | at least 2 | 2.12 | fast, sample 1 | extracted core |
+| off_carrier, strongest line 5 to 100 GHz off the carrier's harmonics | at most -40 dBc | -90.9 dBc | fast, tune 1.1 V (9 runs) | extracted core |
 | device_stress, largest terminal voltage of a thin-oxide device | at most 1.65 V | 1.628 V gate-bulk of the cross-coupled pair | fast, code 0, -20 C, tune 0.1 V | extracted core |
-| ctap_reduction (stretch) | at least 2 | 0.77, missed | slow | extracted core |
-| growth_error (stretch), error over 2 ns windows once past half of final amplitude | at most 1 MHz | 6.55 MHz, missed | tt, tune 1.1 V | extracted core |
-| settle_time, enable to the last 2 ns window more than 1 MHz from final | at most 80 ns | 16 ns | tt, tune 1.1 V | extracted core |
-| supply_step, supply pushing 70 to 90 ns after a 20 mV step | at most 50 MHz/V | 47.6 MHz/V | slow | extracted core |
-| supply_settled, supply pushing once the divider taps have settled | at most 50 MHz/V | 43.2 MHz/V | tt | extracted core |
-| supply_excursion (stretch), largest supply pushing over 10 ns windows sliding 1 ns from the step to the end of the burst | at most 50 MHz/V | 155 MHz/V, missed | slow | extracted core |
+| ctap_reduction (stretch) | at least 2 | 0.75, missed | fast | extracted core |
+| growth_error (stretch), error over 2 ns windows once past half of final amplitude | at most 1 MHz | 6.54 MHz, missed | tt, tune 1.1 V | extracted core |
+| settle_time, enable to the last 2 ns window more than 1 MHz from final | at most 80 ns | 16 ns | tt, tune 0.1 V | extracted core |
+| supply_step, supply pushing 70 to 90 ns after a 20 mV step | at most 50 MHz/V | 49.6 MHz/V | slow | extracted core |
+| supply_settled, supply pushing once the divider taps have settled | at most 50 MHz/V | 43.5 MHz/V | tt | extracted core |
+| supply_excursion (stretch), largest supply pushing over 10 ns windows sliding 1 ns from the step to the end of the burst | at most 50 MHz/V | 160 MHz/V, missed | slow | extracted core |
 
-pushing_low_supply holds the crossing of the specification's ranges with the least pushing margin (ff, 1.08 V, 85 C, bcs passives). It was 5.84 MHz before the tail mirror's units were made equal (`doc/layout.rst`, Matching), and the full 2.2 mA of the tail raised it to 5.95 MHz, 0.05 MHz under the limit.
+pushing_low_supply and pushing_typical_low_supply hold the pushing step at 1.08 V, where the divider's taps sit lowest against the tune voltage. The taps rise with temperature (`doc/center_tap.rst`, Gate taps), which holds the step within 6 MHz at both ends of the supply and temperature ranges. Over every crossing of 1.08 and 1.32 V with -20 and 85 C at tt, slow (ss, wcs passives) and fast (ff, bcs passives), the largest step is 5.22 MHz, at the slow corner itself (`doc/crossings.rst`). With the passives crossed against the transistors, ff with wcs passives at 1.08 V and 85 C reads 6.07 MHz, which `signoff/pending` lists.
 
 Every enabled bench picks its code by the calibration rule (`doc/datasheet.rst`, Coarse bands), which picks code 1 at tt, 0 at slow and 3 at fast at -20, 27 and 85 C.
 
-The error budget (`make budget`, from the same run's values and the model's sweeps) sums the corner, temperature, supply, amplitude and mismatch terms of the frequency error within a burst, at the conditions of `doc/conditions.toml` (10 mV supply change, 1 C and 5% tail change). Its supply term is the supply excursion (supply_excursion) at 10 mV, 1.55 MHz at slow. The root-sum-square is 1.69 MHz and the worst-case sum 2.47 MHz, both over the 1 MHz main figure, led by the supply excursion and the pushing step (0.64 MHz). `signoff/pending` lists the budget.
+The error budget (`make budget`, from the same run's values and the model's sweeps) sums the corner, temperature, supply, amplitude and mismatch terms of the frequency error within a burst, at the conditions of `doc/conditions.toml` (10 mV supply change, 1 C and 5% tail change). Its supply term is the supply excursion (supply_excursion) at 10 mV, 1.60 MHz at slow. The root-sum-square is 1.73 MHz and the worst-case sum 2.45 MHz, both over the 1 MHz main figure, led by the supply excursion and the pushing step (0.65 MHz). `signoff/pending` lists the budget.
 
 The device_stress row reads node voltages at fast, 1.32 V, in the code that the calibration picks and in code 0 (every bank switch off), against the 1.65 V VGS maximum of sg13_lv devices in the SG13G2 Process Specification (sections 2.1 and 2.2). Its largest figure is the gate-bulk voltage of the cross-coupled pair, whose gate swings above vdd over the substrate, and the tail ratio of 44 holds it below the rating (`doc/stress.rst`).
 
@@ -135,13 +136,13 @@ Each bench is a plain ngspice deck in `benches/` on the whole circuit (`spice/th
 | Bench | Figures |
 |---|---|
 | enable | frequency error and amplitude share from 100 ns after enable, output swing, power, final frequency, and the strongest spectral line away from the carrier's harmonics (a mode of the tank lines would show there) |
-| pushing | frequency step for a tail step from 60% to 100% |
+| pushing | frequency step for a tail step from 60% to 100% of its value at the full reference: the reference holds 26 and then 32 uA before it steps to 50 uA, the tail current is the mean current into the coil's center tap, and the frequency at a 60% tail is interpolated between the two lower levels, which must bracket it (the frequency rises with the tail more slowly as the tail grows, so the interpolated step reads a little high) |
 | coverage | transient band margin at tune 0.1 and 1.1 V of the calibrated code and of every code whose estimated margin is within 25 MHz of it, the code that the rule picks on the transients, the calibrated code's shortfall against it, and the largest margin (a lower bound of the best of four) |
 | idle | disabled supply current and output swing |
 | startup | small-signal loop gain of the pair against the loaded tank |
 | noise | Leeson estimate of phase noise at 1 MHz, with the FM noise of the varactor bias nodes |
-| ctap | pushing with the chosen center-tap capacitor and with 15 pF added |
-| drift | settled frequency and pushing with the divider taps as drawn and held at their DC value |
+| ctap | frequency step for the reference stepped from 30 to 50 uA with the chosen center-tap capacitor and with 15 pF added |
+| drift | settled frequency, and the frequency step for the reference stepped from 30 to 50 uA, with the divider taps as drawn and held at their DC value |
 | supply | frequency change per volt of a 20 mV supply step during the burst: the largest over 10 ns windows sliding 1 ns from the step to the end of the burst, in the window 70 to 90 ns after it, and with the divider taps settled (one run with the oscillator off for 700 us between two bursts, and a random current step at each enable in place of noise) |
 | cv | C-V of varactor_pair, and the large-signal tuning curve of the four pairs (leaf schematic) |
 | stress | largest gate-source, gate-drain, drain-source and gate-bulk voltage of each thin-oxide device of the core and buffer, from node voltages |
@@ -166,4 +167,4 @@ Each fault is a patch that signoff applies to a copy of the project; the first l
 |---|---|---|---|
 | Supply switch of the buffer bias driven by en in place of enb, in bias's schematic and layout script alike (its build redraws and re-extracts bias) | `tests/faults/supply_switch_polarity.patch` | `signoff/theta_tank.toml` | idle_current (499.6 uA at fast) |
 | Via3 of the g2 track to its varactor pair left off in the core layout | `tests/faults/gate_via_missing.patch` | `signoff/core.toml` | lvs |
-| Top resistor of the gate divider entered as 262.2 um in place of 2622 um | `tests/faults/divider_decimal_slip.patch` | `signoff/theta_tank.toml` | monotonic (model) |
+| Top resistor of the gate divider entered as 161.3 um in place of 1613 um | `tests/faults/divider_decimal_slip.patch` | `signoff/theta_tank.toml` | monotonic (model) |
