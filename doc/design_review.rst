@@ -572,6 +572,12 @@ the swing grows, and stay open (``signoff/pending``).
      - The bench interpolates at a 60% tail, and the divider's taps rise with
        temperature.
      - pushing_low_supply, pushing_typical_low_supply; ``make crossings``.
+   * - R39
+     - The documents took the 1.65 V rating as held on every die, though the
+       stress bench runs without mismatch.
+     - minor
+     - The README and ``doc/stress.rst`` say so.
+     - Reading; no check.
 
 Changes after review
 --------------------

@@ -95,8 +95,9 @@ switch MS1 in code 0, 1.571 and 1.568 V, then the gate-bulk voltage of the
 buffer pair, 1.453 V, and the drain-source voltage of the bank's enable
 inverter, 1.358 V.
 
-The stress bench runs without mismatch, so a draw that raises the swing is
-not covered.
+The stress bench runs without mismatch. Mismatch draws that raise the tail
+current take the pair's gate-bulk voltage above 1.65 V at fast, -20 C, code 0
+and tune 0.1 V.
 
 Present design
 --------------
@@ -111,7 +112,8 @@ narrow-width effect, so the tail now gives its full 2.2 mA. The whole
 ``signoff run signoff/theta_tank.toml`` on the present design gives 1.592
 and 1.591 V in the picked code and 1.628 and 1.626 V in code 0, at -20 and
 85 C, every one the gate-bulk voltage of the cross-coupled pair. The row is
-met with 22 mV to spare.
+met with 22 mV to spare with nominal device parameters, and missed on some
+mismatch draws.
 
 Other rows
 ----------

@@ -87,7 +87,7 @@ Every enabled bench picks its code by the calibration rule (`doc/datasheet.rst`,
 
 The error budget (`make budget`, from the same run's values and the model's sweeps) sums the corner, temperature, supply, amplitude and mismatch terms of the frequency error within a burst, at the conditions of `doc/conditions.toml` (10 mV supply change, 1 C and 5% tail change). Its supply term is the supply excursion (supply_excursion) at 10 mV, 1.60 MHz at slow. The root-sum-square is 1.73 MHz and the worst-case sum 2.45 MHz, both over the 1 MHz main figure, led by the supply excursion and the pushing step (0.65 MHz). `signoff/pending` lists the budget.
 
-The device_stress row reads node voltages at fast, 1.32 V, in the code that the calibration picks and in code 0 (every bank switch off), against the 1.65 V VGS maximum of sg13_lv devices in the SG13G2 Process Specification (sections 2.1 and 2.2). Its largest figure is the gate-bulk voltage of the cross-coupled pair, whose gate swings above vdd over the substrate, and the tail ratio of 44 holds it below the rating (`doc/stress.rst`).
+The device_stress row reads node voltages at fast, 1.32 V, in the code that the calibration picks and in code 0 (every bank switch off), against the 1.65 V VGS maximum of sg13_lv devices in the SG13G2 Process Specification (sections 2.1 and 2.2). Its largest figure is the gate-bulk voltage of the cross-coupled pair, whose gate swings above vdd over the substrate, and the tail ratio of 44 holds it below the rating with nominal device parameters. With mismatch, draws that raise the tail current take it above the rating (`doc/stress.rst`).
 
 The core's own configuration, `signoff run signoff/core.toml` (kind analog), gives SIGNOFF PASS on this revision: zero DRC errors, an LVS match, and core_settle, the frequency error of the core 100 ns after enable with an ideal tail reference and ideal gate taps, at most 0.031 MHz (fast, tune 0.6 V) against 1 MHz on the extracted core at the three corners. `layout/merge_fingers.py` merges Magic's 844 fingers into 25 devices, and signoff's note "decks with kit devices that are in no layout: core (24)" comes from the merged devices, which no layout holds as drawn.
 
