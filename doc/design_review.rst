@@ -35,7 +35,7 @@ Findings
        0.45 V through resistors that also load the tank, and cannot settle to
        1 mV in 100 ns. A ladder around tune has no headroom at 1.08 V.
      - serious
-     - Always-on rhigh gate_divider with a capacitor on each tap. The tune pin
+     - Always-on gate_divider string with a capacitor on each tap. The tune pin
        feeds only the center taps.
      - settle_frequency at tune 0.1, 0.6 and 1.1 V at every corner, and
        idle_current, which counts the divider (now).

@@ -45,7 +45,7 @@ of the former divider at each tap at 10 MHz.
      - 3.4 to 4.5
    * - sg13_hv_pmos
      - gate on the tap, source, drain and well on vss (depletion)
-     - 1.8 to 2.1
+     - 1.8 to 2.3
    * - sg13_hv_nmos
      - gate on the tap, source, drain and body on vss (depletion)
      - 1.25 to 1.6

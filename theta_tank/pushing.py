@@ -57,8 +57,8 @@ def figures(directory, name="pushing.dat"):
 
     The reference holds two levels, then steps to its full value. The tail current (the mean
     current into the coil's center tap) and the frequency are read over the 20 ns that end 1 ns
-    before each step and over the last 20 ns, and the frequency at a 60% tail is interpolated between the
-    two lower levels, which must bracket it.
+    before each step and over the last 20 ns, and the frequency at a 60% tail is interpolated
+    between the two lower levels, which must bracket it.
     """
     wave = read_waveform(directory / name, [*COLUMNS, "tail"])
     time, tank, tail = wave["time"], wave["tank"], wave["tail"]

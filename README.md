@@ -157,7 +157,7 @@ Benches that name a net inside the core (ctap, noise, stress) use the extracted 
 
 ## CI time
 
-A clean-clone CI run of this revision (`.ci/run` with an empty HOME, nothing else on the machine) took 26.8 minutes on 8 cores and 155 CPU minutes, including the netlists, the layouts of the core and bias and their extraction, the tank lines' element, the Verilog-A model, pytest (307 tests), the main job (`make enable`), and `signoff run` on `signoff/bias.toml`, `signoff/core.toml` and `signoff/theta_tank.toml`, each ending SIGNOFF PASS. The whole-circuit configuration takes 18 minutes for its rows and 2 minutes for its two planted faults, of which the supply-switch fault redraws and re-extracts bias.
+A clean-clone CI run of this design and its benches (`.ci/run` with an empty HOME, nothing else on the machine) took 26.6 minutes on 8 cores and 165 CPU minutes, including the netlists, the layouts of the core and bias and their extraction, the tank lines' element, the Verilog-A model, pytest (313 tests), the main job (`make enable`), and `signoff run` on `signoff/bias.toml`, `signoff/core.toml` and `signoff/theta_tank.toml`, each ending SIGNOFF PASS. The whole-circuit configuration takes 20 minutes for its rows and 2 minutes for its two planted faults, of which the supply-switch fault redraws and re-extracts bias.
 
 ## Planted faults
 
