@@ -33,7 +33,7 @@ NOISE_FREQUENCY = 10e9
 MIN_SAMPLES_PER_PERIOD = 20
 
 
-def _ns(value):
+def format_ns(value):
     return f"{value * 1e9:.3f} ns"
 
 
@@ -79,11 +79,11 @@ def rising_crossings(time, signal, level=0.0, hysteresis=0.0):
 def window(time, signal, start, stop):
     """Samples with start <= time <= stop; the run must cover the window."""
     if not start < stop:
-        raise MeasurementError(f"empty window {_ns(start)} to {_ns(stop)}")
+        raise MeasurementError(f"empty window {format_ns(start)} to {format_ns(stop)}")
     if start < time[0] or stop > time[-1]:
         raise MeasurementError(
-            f"window {_ns(start)} to {_ns(stop)} lies outside the run "
-            f"({_ns(time[0])} to {_ns(time[-1])})")
+            f"window {format_ns(start)} to {format_ns(stop)} lies outside the run "
+            f"({format_ns(time[0])} to {format_ns(time[-1])})")
     inside = (time >= start) & (time <= stop)
     return time[inside], signal[inside]
 
@@ -102,7 +102,7 @@ def tone_crossings(time, signal, start, stop, required=True):
         return np.empty(0)
     if crossings.size < 2:
         raise MeasurementError(
-            f"{crossings.size} rising zero crossings in {_ns(start)} to {_ns(stop)}, "
+            f"{crossings.size} rising zero crossings in {format_ns(start)} to {format_ns(stop)}, "
             "at least 2 needed")
 
     # coarse sampling
@@ -110,7 +110,7 @@ def tone_crossings(time, signal, start, stop, required=True):
     largest = np.diff(time).max()
     if largest > period / MIN_SAMPLES_PER_PERIOD:
         raise MeasurementError(
-            f"time step of {largest * 1e12:.1f} ps in {_ns(start)} to {_ns(stop)} is coarser "
+            f"time step of {largest * 1e12:.1f} ps in {format_ns(start)} to {format_ns(stop)} is coarser "
             f"than 1/{MIN_SAMPLES_PER_PERIOD} of the {period * 1e12:.1f} ps period")
     return crossings
 

@@ -1,4 +1,5 @@
-from theta_tank.measure import SETTLE_START, enable_time, frequency, step_time, time_average, window
+from theta_tank.measure import (SETTLE_START, enable_time, format_ns, frequency, step_time, time_average,
+                                 window)
 from theta_tank.waveform import MeasurementError, read_waveform, run_post, signoff_dir
 
 COLUMNS = ["tank", "en", "iref"]
@@ -17,9 +18,6 @@ FULL_SETTLE = 80e-9
 EDGE = 1e-9
 
 
-def _ns(value):
-    return f"{value * 1e9:.3f} ns"
-
 
 def reference_step(directory, name, settled=SETTLE_START):
     """Frequency before and after the single reference step of the paired benches (ctap, drift).
@@ -35,8 +33,8 @@ def reference_step(directory, name, settled=SETTLE_START):
     start = t_enable + settled
     if t_step - start < WINDOW:
         raise MeasurementError(
-            f"iref steps at {_ns(t_step)}, less than {WINDOW * 1e9:.0f} ns after "
-            f"{_ns(start)} (enable + {settled * 1e9:.0f} ns)")
+            f"iref steps at {format_ns(t_step)}, less than {WINDOW * 1e9:.0f} ns after "
+            f"{format_ns(start)} (enable + {settled * 1e9:.0f} ns)")
     if time[-1] - t_step < AFTER_STEP:
         raise MeasurementError(
             f"run ends {(time[-1] - t_step) * 1e9:.3f} ns after the iref step, "
@@ -77,7 +75,7 @@ def figures(directory, name="pushing.dat"):
     for (start, _), limit, cause in zip(spans, earliest, causes):
         if start < limit:
             raise MeasurementError(
-                f"window from {_ns(start)} starts {(limit - start) * 1e9:.3f} ns too soon after {cause}")
+                f"window from {format_ns(start)} starts {(limit - start) * 1e9:.3f} ns too soon after {cause}")
 
     f_below, f_above, f_high = (frequency(time, tank, *span) for span in spans)
     i_below, i_above, i_high = (time_average(time, tail, *span) for span in spans)

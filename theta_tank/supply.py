@@ -1,6 +1,6 @@
 import numpy as np
 
-from theta_tank.measure import frequency, rising_crossings, step_time, time_average, window
+from theta_tank.measure import format_ns, frequency, rising_crossings, step_time, time_average, window
 from theta_tank.waveform import MeasurementError, read_waveform, run_post, signoff_dir
 
 COLUMNS = ["tank", "en", "vddpin", "tap1", "tap2", "tap3"]
@@ -37,9 +37,6 @@ LOADED = 20e-9
 # A smaller step is lost in the ripple of vddpin.
 MIN_STEP = 5e-3
 
-
-def _ns(value):
-    return f"{value * 1e9:.3f} ns"
 
 
 def enable_edges(time, enable):
@@ -115,12 +112,12 @@ def figures(directory):
     settled = (before[0] - t_on + t_again, before[1] - t_on + t_again)
     if before[0] < t_on + SETTLED:
         raise MeasurementError(
-            f"the supply steps at {_ns(t_step)}, less than {_ns(SETTLED + WINDOW + EDGE)} after "
-            f"enable at {_ns(t_on)}")
+            f"the supply steps at {format_ns(t_step)}, less than {format_ns(SETTLED + WINDOW + EDGE)} after "
+            f"enable at {format_ns(t_on)}")
     if after[1] > t_off:
         raise MeasurementError(
-            f"the window after the step ends at {_ns(after[1])}, after the oscillator is "
-            f"disabled at {_ns(t_off)}")
+            f"the window after the step ends at {format_ns(after[1])}, after the oscillator is "
+            f"disabled at {format_ns(t_off)}")
 
     # the taps must have settled by the second burst
     residual = tap_residual(time, wave, t_off, t_again - 1e-9)
