@@ -69,7 +69,7 @@ The project adds rows of its own:
 | tuning_monotonic, reversals of the large-signal tuning curve from the transistor C-V | 0 | 0 | every corner at -20 and 85 C | varactor_pair schematic |
 | tap_drift, settled against held divider taps | at most 1 MHz | 0.040 MHz | slow | extracted core |
 | pushing_taps_settled, reference stepped from 30 to 50 uA with the divider taps held | at most 6 MHz | 5.09 MHz | slow | extracted core |
-| pushing_low_supply, 60% to 100% tail at the fast corner, 1.08 V, -20 and 85 C | at most 6 MHz | 4.43 MHz | fast, 1.08 V, -20 C |
+| pushing_low_supply, 60% to 100% tail at the fast corner, 1.08 V, -20 and 85 C | at most 6 MHz | 4.43 MHz | fast, 1.08 V, -20 C | extracted core |
 | pushing_typical_low_supply, 60% to 100% tail at tt, 1.08 V and 85 C | at most 6 MHz | 4.93 MHz | tt, 1.08 V, 85 C | extracted core |
 | startup_mismatch, loop gain of 20 mismatch samples | at least 2 | 2.12 | fast, sample 1 | extracted core |
 | off_carrier, strongest line 5 to 100 GHz off the carrier's harmonics | at most -40 dBc | -90.9 dBc | fast, tune 1.1 V (9 runs) | extracted core |
